@@ -1,0 +1,58 @@
+# KARIS build and test
+
+SHELL := /bin/bash
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+
+CELLS := karis_lane karis_conveyor karis_memories karis_divider karis_bias
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+XSCHEM_HOME := build/xschem/home
+COSIM := build/cosim/karis_sequencer_cosim.so
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNER ?= tt
+
+.PHONY: all netlist cosim lint tcl-test signoff test frame clean
+
+all: netlist cosim
+
+# SCHEMATICS
+netlist: $(NETLISTS)
+
+# xschem needs a ~/.xschem folder, and parallel runs need undo kept in memory
+build/xschem/%.spice: xschem/%.sch xschem/xschemrc
+	@mkdir -p $(XSCHEM_HOME)/.xschem
+	HOME=$(abspath $(XSCHEM_HOME)) xschem --rcfile xschem/xschemrc -n -s -q -x \
+	  --tcl 'set undo_type memory' -o $(abspath build/xschem) -N $*.spice $<
+	@grep -q '^\*\*\.subckt $* ' $@ || { echo "netlist of $* has no subckt line"; rm -f $@; exit 1; }
+
+# SEQUENCER FOR D_COSIM
+# vlnggen names the library after its one Verilog file, so the sources are joined into it.
+cosim: $(COSIM)
+
+$(COSIM): rtl/karis_sequencer.sv rtl/karis_sequencer_cosim.sv
+	@mkdir -p build/cosim
+	rm -rf build/cosim/karis_sequencer_cosim_obj_dir $@
+	cat $^ > build/cosim/karis_sequencer_cosim.v
+	cd build/cosim && ngspice vlnggen karis_sequencer_cosim.v > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
+	@test -f $@ || { cat build/cosim/vlnggen.log; echo "vlnggen made no $@"; exit 1; }
+
+lint:
+	verilator --lint-only -Wall --top-module karis_sequencer_cosim rtl/karis_sequencer.sv rtl/karis_sequencer_cosim.sv
+
+# TESTS
+tcl-test:
+	tclsh tests/tcl/all.tcl
+
+signoff: all
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+test: all lint tcl-test signoff
+
+# One frame at one corner, with a plot of the four lanes
+frame: all
+	signoff sim signoff/karis.toml frame --corner $(CORNER)
+	tclsh tcl/plot_frame.tcl build/signoff/karis.sim.frame/spec/frame/$(CORNER) build/frame_$(CORNER).png
+
+clean:
+	rm -rf build

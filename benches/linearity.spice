@@ -1,0 +1,63 @@
+KARIS linearity: wide range, eight equal steps from 5% to 95% of full scale
+
+.param wide=1 mode=0
+.param full_scale_photo=1.207u
+* Levels 0 to 7 are 5% plus 12.857% steps. Each lane carries two of them, one in each pass,
+* so that a lane's own gain can't line up with the input.
+.param step={0.9/7}
+.param first1={0.05 + 0*step} second1={0.05 + 4*step}
+.param first2={0.05 + 5*step} second2={0.05 + 1*step}
+.param first3={0.05 + 2*step} second3={0.05 + 6*step}
+.param first0={0.05 + 7*step} second0={0.05 + 3*step}
+
+.include $ROOT/benches/channel_common.spice
+vclk clk 0 pulse(0 {vdd} 0 1n 1n 24n 50n)
+vmode mode 0 {mode*vdd}
+
+* Each photocurrent steps while its lane is held at VRH between its two measured slots.
+.param swap1=12.15u swap2=16.15u swap3=20.15u swap0=24.15u
+ipd0 pd0 0 pwl(0 {first0*full_scale_photo} {swap0} {first0*full_scale_photo} {swap0+100n} {second0*full_scale_photo})
+ipd1 pd1 0 pwl(0 {first1*full_scale_photo} {swap1} {first1*full_scale_photo} {swap1+100n} {second1*full_scale_photo})
+ipd2 pd2 0 pwl(0 {first2*full_scale_photo} {swap2} {first2*full_scale_photo} {swap2+100n} {second2*full_scale_photo})
+ipd3 pd3 0 pwl(0 {first3*full_scale_photo} {swap3} {first3*full_scale_photo} {swap3+100n} {second3*full_scale_photo})
+
+.control
+save out i(vout_meter) @m.xdut.xdivider.xmunit.msky130_fd_pr__nfet_01v8[id]
+tran 5n 36.2u
+
+let start = 150.5n
+let cycle = 50n
+echo "" > linearity.dat
+let slot = 1
+let level = 0
+while slot < 9
+  let index = slot % 4
+  let at_out = start + (slot + 1)*80*cycle - 2n
+  meas tran out_current find i(vout_meter) at=$&at_out
+  echo "out{$&level} $&out_current" >> linearity.dat
+  let slot = slot + 1
+  let level = level + 1
+end
+let run_end = start + 9*80*cycle - 2n
+meas tran full_scale find @m.xdut.xdivider.xmunit.msky130_fd_pr__nfet_01v8[id] at=$&run_end
+echo "full_scale $&full_scale" >> linearity.dat
+
+* inputs of slots 1 to 8, in slot order: lanes 1, 2, 3, 0, then 1, 2, 3, 0 after their steps
+let step = 0.9/7
+let inputs = vector(8)
+let inputs[0] = 0.05 + 0*step
+let inputs[1] = 0.05 + 5*step
+let inputs[2] = 0.05 + 2*step
+let inputs[3] = 0.05 + 7*step
+let inputs[4] = 0.05 + 4*step
+let inputs[5] = 0.05 + 1*step
+let inputs[6] = 0.05 + 6*step
+let inputs[7] = 0.05 + 3*step
+let level = 0
+while level < 8
+  let value = inputs[level]
+  echo "input{$&level} $&value" >> linearity.dat
+  let level = level + 1
+end
+.endc
+.end

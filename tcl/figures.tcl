@@ -1,0 +1,82 @@
+#!/usr/bin/env tclsh
+# Usage: figures.tcl BENCH [SAMPLES_FILE]. Prints the bench's figures as "name = value".
+
+source [file join [file dirname [file normalize [info script]]] karis_measure.tcl]
+namespace import karis::measure::*
+
+set lanes {0 1 2 3}
+
+proc print {name value} {
+    puts [format "%s = %.6g" $name $value]
+}
+
+proc frame_figures {samples} {
+    set errors [lane_errors $samples $::lanes]
+    foreach lane $::lanes error $errors {
+        print lane${lane}_error_pct $error
+    }
+    lassign [worst $errors] lane error
+    print error_pct $error
+    print worst_lane $lane
+}
+
+proc linearity_figures {samples} {
+    lassign [require $samples full_scale] full_scale
+    set inputs {}
+    set outputs {}
+    for {set level 0} {[dict exists $samples input$level]} {incr level} {
+        lassign [require $samples input$level out$level] input out
+        lappend inputs $input
+        lappend outputs [expr {$out / $full_scale}]
+    }
+    if {[llength $inputs] != 8} {
+        error "linearity needs eight levels, found [llength $inputs]"
+    }
+    print inl_pct [inl_pct $inputs $outputs 1.0]
+}
+
+proc spread_figures {samples} {
+    foreach mode {0 1} figure {lane_dev_pct offset_only_dev_pct} difference {lane_max_diff_pct offset_only_max_diff_pct} {
+        lassign [require $samples mode${mode}_full_scale] full_scale
+        set ratios {}
+        foreach lane $::lanes {
+            lassign [require $samples mode${mode}_lane${lane}_out] out
+            lappend ratios [expr {$out / $full_scale}]
+        }
+        print $figure [lane_deviation $ratios 1]
+        print $difference [max_difference $ratios]
+    }
+}
+
+proc settling_figures {samples} {
+    lassign [require $samples full_scale] full_scale
+    set errors {}
+    foreach order {1 2} {
+        lassign [require $samples order${order}_end order${order}_final] end final
+        set error [expr {abs($end - $final) / $full_scale * 100.0}]
+        print order${order}_error_pct $error
+        lappend errors $error
+    }
+    print error_pct [lindex [worst $errors] 1]
+}
+
+proc main {argv} {
+    lassign $argv bench path
+    if {[info commands ${bench}_figures] eq "" || $bench eq ""} {
+        error "unknown bench '$bench'; one of frame, linearity, spread, settling"
+    }
+    if {$path eq ""} {
+        if {![info exists ::env(SIGNOFF_DIR)]} {
+            error "no samples file given and SIGNOFF_DIR is not set"
+        }
+        set path [file join $::env(SIGNOFF_DIR) $bench.dat]
+    }
+    ${bench}_figures [read_samples $path]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {main $argv} message]} {
+        puts stderr "figures: $message"
+        exit 1
+    }
+}

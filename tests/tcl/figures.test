@@ -1,0 +1,66 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file normalize [file join [file dirname [info script]] .. ..]]
+set script [file join $root tcl figures.tcl]
+set cases [file join $root tests cases]
+
+proc run {args} {
+    set status [catch {exec tclsh $::script {*}$args 2>@1} output]
+    return [list $status $output]
+}
+
+proc write_samples {name text} {
+    return [makeFile $text $name]
+}
+
+test frame-known "frame prints the worst lane and its error" -body {
+    lassign [run frame [file join $cases frame_known.dat]] status output
+    list $status [regexp -line {^error_pct = 1$} $output] [regexp -line {^worst_lane = 1$} $output]
+} -result {0 1 1}
+test frame-missing "a frame without every lane fails" -body {
+    lindex [run frame [file join $cases frame_missing_lane.dat]] 0
+} -result 1
+test frame-no-file "a frame with no samples file fails" -body {
+    lindex [run frame /nonexistent/frame.dat] 0
+} -result 1
+test unknown-bench "an unknown bench fails" -body {
+    lindex [run noise [file join $cases frame_known.dat]] 0
+} -result 1
+
+test settling-first "the worse order is taken when it comes first" -body {
+    set path [write_samples settling_a.dat "full_scale 0.5\norder1_end 0.4760\norder1_final 0.4750\norder2_end 0.0252\norder2_final 0.0250\n"]
+    lassign [run settling $path] status output
+    list $status [regexp -line {^error_pct = 0.2$} $output]
+} -result {0 1}
+test settling-second "the worse order is taken when it comes second" -body {
+    set path [write_samples settling_b.dat "full_scale 0.5\norder1_end 0.0252\norder1_final 0.0250\norder2_end 0.4760\norder2_final 0.4750\n"]
+    lassign [run settling $path] status output
+    list $status [regexp -line {^error_pct = 0.2$} $output]
+} -result {0 1}
+
+test linearity-levels "linearity with seven levels fails" -body {
+    set text "full_scale 1\n"
+    for {set level 0} {$level < 7} {incr level} { append text "input$level [expr {0.05 + $level * 0.9 / 7}]\nout$level [expr {0.05 + $level * 0.9 / 7}]\n" }
+    lindex [run linearity [write_samples linearity_short.dat $text]] 0
+} -result 1
+test linearity-straight "a straight channel has no INL" -body {
+    set text "full_scale 2e-05\n"
+    for {set level 0} {$level < 8} {incr level} {
+        set input [expr {0.05 + $level * 0.9 / 7}]
+        append text "input$level $input\nout$level [expr {$input * 1e-05 + 1e-07}]\n"
+    }
+    lassign [run linearity [write_samples linearity_straight.dat $text]] status output
+    list $status [regexp -line {^inl_pct = [0-9.e-]+$} $output] [expr {[lindex [regexp -inline -line {^inl_pct = (\S+)$} $output] 1] < 1e-9}]
+} -result {0 1 1}
+
+test spread-known "lane 1 one percent high in mode 0, level in mode 1" -body {
+    set text "mode0_full_scale 1e-05\nmode1_full_scale 1e-05\n"
+    foreach lane {0 1 2 3} mode0 {8e-06 8.1e-06 8e-06 7.9e-06} mode1 {8e-06 8e-06 8e-06 8e-06} {
+        append text "mode0_lane${lane}_out $mode0\nmode1_lane${lane}_out $mode1\n"
+    }
+    lassign [run spread [write_samples spread_known.dat $text]] status output
+    list $status [regexp -line {^lane_dev_pct = 1.1547} $output] [regexp -line {^offset_only_dev_pct = 0$} $output] [regexp -line {^lane_max_diff_pct = 2$} $output]
+} -result {0 1 1 1}
+
+cleanupTests
