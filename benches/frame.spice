@@ -37,17 +37,16 @@ while lane < 5
   meas tran signal_level find v(pd$&index) at=$&at_signal
   meas tran reference_level find v(pd$&index) at=$&at_reference
   meas tran out_current find i(vout_meter) at=$&at_out
+  meas tran lane_full_scale find @m.xdut.xdivider.xmunit.msky130_fd_pr__nfet_01v8[id] at=$&at_out
   echo "lane{$&index}_reset $&reset_level" >> frame.dat
   echo "lane{$&index}_signal $&signal_level" >> frame.dat
   echo "lane{$&index}_reference $&reference_level" >> frame.dat
   echo "lane{$&index}_out $&out_current" >> frame.dat
+  echo "lane{$&index}_full_scale $&lane_full_scale" >> frame.dat
   let lane = lane + 1
 end
 
 let frame_end = start + 5*80*cycle - 2n
-meas tran full_scale find @m.xdut.xdivider.xmunit.msky130_fd_pr__nfet_01v8[id] at=$&frame_end
-echo "full_scale $&full_scale" >> frame.dat
-
 let frame_start = start + 80*cycle
 meas tran supply_current avg i(vdd) from=$&frame_start to=$&frame_end
 let idd_avg_ua = -supply_current*1e6

@@ -34,13 +34,12 @@ while slot < 9
   let index = slot % 4
   let at_out = start + (slot + 1)*80*cycle - 2n
   meas tran out_current find i(vout_meter) at=$&at_out
+  meas tran slot_full_scale find @m.xdut.xdivider.xmunit.msky130_fd_pr__nfet_01v8[id] at=$&at_out
   echo "out{$&level} $&out_current" >> linearity.dat
+  echo "full_scale{$&level} $&slot_full_scale" >> linearity.dat
   let slot = slot + 1
   let level = level + 1
 end
-let run_end = start + 9*80*cycle - 2n
-meas tran full_scale find @m.xdut.xdivider.xmunit.msky130_fd_pr__nfet_01v8[id] at=$&run_end
-echo "full_scale $&full_scale" >> linearity.dat
 
 * inputs of slots 1 to 8, in slot order: lanes 1, 2, 3, 0, then 1, 2, 3, 0 after their steps
 let step = 0.9/7

@@ -28,14 +28,10 @@ while slot < 9
   let mode = floor((slot - 1)/4)
   let at_out = start + (slot + 1)*80*cycle - 2n
   meas tran out_current find i(vout_meter) at=$&at_out
+  meas tran lane_full_scale find @m.xdut.xdivider.xmunit.msky130_fd_pr__nfet_01v8[id] at=$&at_out
   echo "mode{$&mode}_lane{$&index}_out $&out_current" >> spread.dat
+  echo "mode{$&mode}_lane{$&index}_full_scale $&lane_full_scale" >> spread.dat
   let slot = slot + 1
 end
-let at_mode0 = start + 5*80*cycle - 2n
-let at_mode1 = start + 9*80*cycle - 2n
-meas tran full_scale_first find @m.xdut.xdivider.xmunit.msky130_fd_pr__nfet_01v8[id] at=$&at_mode0
-meas tran full_scale_second find @m.xdut.xdivider.xmunit.msky130_fd_pr__nfet_01v8[id] at=$&at_mode1
-echo "mode0_full_scale $&full_scale_first" >> spread.dat
-echo "mode1_full_scale $&full_scale_second" >> spread.dat
 .endc
 .end

@@ -21,11 +21,10 @@ proc frame_figures {samples} {
 }
 
 proc linearity_figures {samples} {
-    lassign [require $samples full_scale] full_scale
     set inputs {}
     set outputs {}
     for {set level 0} {[dict exists $samples input$level]} {incr level} {
-        lassign [require $samples input$level out$level] input out
+        lassign [require $samples input$level out$level full_scale$level] input out full_scale
         lappend inputs $input
         lappend outputs [expr {$out / $full_scale}]
     }
@@ -37,10 +36,9 @@ proc linearity_figures {samples} {
 
 proc spread_figures {samples} {
     foreach mode {0 1} figure {lane_dev_pct offset_only_dev_pct} difference {lane_max_diff_pct offset_only_max_diff_pct} {
-        lassign [require $samples mode${mode}_full_scale] full_scale
         set ratios {}
         foreach lane $::lanes {
-            lassign [require $samples mode${mode}_lane${lane}_out] out
+            lassign [require $samples mode${mode}_lane${lane}_out mode${mode}_lane${lane}_full_scale] out full_scale
             lappend ratios [expr {$out / $full_scale}]
         }
         print $figure [lane_deviation $ratios 1]

@@ -62,15 +62,15 @@ proc karis::measure::node_ratio {reset signal reference} {
     return [expr {($reset - $signal) / $span}]
 }
 
-# Per lane, |I_OUT/I_FS - node ratio| in % of full scale.
+# Per lane, |I_OUT/I_FS - node ratio| in % of full scale. I_FS is read at the same
+# instant as each lane's output.
 proc karis::measure::lane_errors {samples lanes} {
-    lassign [require $samples full_scale] full_scale
-    if {$full_scale <= 0} {
-        error "full-scale current $full_scale is not positive"
-    }
     set errors {}
     foreach lane $lanes {
-        lassign [require $samples lane${lane}_reset lane${lane}_signal lane${lane}_reference lane${lane}_out] reset signal reference out
+        lassign [require $samples lane${lane}_reset lane${lane}_signal lane${lane}_reference lane${lane}_out lane${lane}_full_scale] reset signal reference out full_scale
+        if {$full_scale <= 0} {
+            error "full-scale current $full_scale of lane $lane is not positive"
+        }
         set ratio [node_ratio $reset $signal $reference]
         lappend errors [expr {abs($out / $full_scale - $ratio) * 100.0}]
     }

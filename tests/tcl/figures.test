@@ -40,24 +40,35 @@ test settling-second "the worse order is taken when it comes second" -body {
 } -result {0 1}
 
 test linearity-levels "linearity with seven levels fails" -body {
-    set text "full_scale 1\n"
-    for {set level 0} {$level < 7} {incr level} { append text "input$level [expr {0.05 + $level * 0.9 / 7}]\nout$level [expr {0.05 + $level * 0.9 / 7}]\n" }
+    set text ""
+    for {set level 0} {$level < 7} {incr level} { append text "input$level [expr {0.05 + $level * 0.9 / 7}]\nout$level [expr {0.05 + $level * 0.9 / 7}]\nfull_scale$level 1\n" }
     lindex [run linearity [write_samples linearity_short.dat $text]] 0
 } -result 1
-test linearity-straight "a straight channel has no INL" -body {
-    set text "full_scale 2e-05\n"
+test linearity-gain "outputs over their own full scale: a doubled I_FS with doubled outputs is still straight" -body {
+    set text ""
     for {set level 0} {$level < 8} {incr level} {
         set input [expr {0.05 + $level * 0.9 / 7}]
-        append text "input$level $input\nout$level [expr {$input * 1e-05 + 1e-07}]\n"
+        set scale [expr {$level % 2 ? 2e-05 : 1e-05}]
+        append text "input$level $input\nout$level [expr {$input * $scale}]\nfull_scale$level $scale\n"
+    }
+    lassign [run linearity [write_samples linearity_gain.dat $text]] status output
+    list $status [expr {[lindex [regexp -inline -line {^inl_pct = (\S+)$} $output] 1] < 1e-9}]
+} -result {0 1}
+test linearity-straight "a straight channel has no INL" -body {
+    set text ""
+    for {set level 0} {$level < 8} {incr level} {
+        set input [expr {0.05 + $level * 0.9 / 7}]
+        append text "input$level $input\nout$level [expr {$input * 1e-05 + 1e-07}]\nfull_scale$level 2e-05\n"
     }
     lassign [run linearity [write_samples linearity_straight.dat $text]] status output
     list $status [regexp -line {^inl_pct = [0-9.e-]+$} $output] [expr {[lindex [regexp -inline -line {^inl_pct = (\S+)$} $output] 1] < 1e-9}]
 } -result {0 1 1}
 
 test spread-known "lane 1 one percent high in mode 0, level in mode 1" -body {
-    set text "mode0_full_scale 1e-05\nmode1_full_scale 1e-05\n"
+    set text ""
     foreach lane {0 1 2 3} mode0 {8e-06 8.1e-06 8e-06 7.9e-06} mode1 {8e-06 8e-06 8e-06 8e-06} {
         append text "mode0_lane${lane}_out $mode0\nmode1_lane${lane}_out $mode1\n"
+        append text "mode0_lane${lane}_full_scale 1e-05\nmode1_lane${lane}_full_scale 1e-05\n"
     }
     lassign [run spread [write_samples spread_known.dat $text]] status output
     list $status [regexp -line {^lane_dev_pct = 1.1547} $output] [regexp -line {^offset_only_dev_pct = 0$} $output] [regexp -line {^lane_max_diff_pct = 2$} $output]
