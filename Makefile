@@ -11,7 +11,7 @@ COSIM := build/cosim/karis_sequencer_cosim.so
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all netlist cosim lint tcl-test signoff test frame clean
+.PHONY: all netlist cosim lint tcl-test signoff test frame reltol clean
 
 all: netlist cosim
 
@@ -56,3 +56,23 @@ frame: all
 
 clean:
 	rm -rf build
+
+# RELTOL CONVERGENCE
+# The chain benches at tt with reltol 1e-4 beside the default 1e-3 (spread on its first two
+# mismatch samples). Run with make -j to have the benches side by side.
+RELTOL_BENCHES := frame linearity spread settling
+RELTOL_RUNS := $(foreach bench,$(RELTOL_BENCHES),build/reltol/default_$(bench).txt build/reltol/tight_$(bench).txt)
+
+reltol: $(RELTOL_RUNS)
+	@for bench in $(RELTOL_BENCHES); do echo "== $$bench, reltol 1e-3 then 1e-4"; \
+	  grep '^row' build/reltol/default_$$bench.txt build/reltol/tight_$$bench.txt; done
+
+build/reltol/karis_reltol.toml: signoff/karis.toml
+	@mkdir -p build/reltol
+	sed -e '/^\[library\]/i [spice]\noptions = "reltol=1e-4"\n' $< > $@
+
+build/reltol/default_%.txt: all
+	signoff sim signoff/karis.toml $* --corner tt --samples 2 -j 1 --out build/reltol/default_$* > $@ 2>&1
+
+build/reltol/tight_%.txt: all build/reltol/karis_reltol.toml
+	signoff sim build/reltol/karis_reltol.toml $* --corner tt --samples 2 -j 1 --out build/reltol/tight_$* > $@ 2>&1

@@ -17,16 +17,16 @@ ipd3 pd3 0 {photo3}
 
 .control
 save pd0 pd1 pd2 pd3 out xdut.mem_in i(vdd) i(vout_meter) @m.xdut.xdivider.xmunit.msky130_fd_pr__nfet_01v8[id]
-tran 5n 20.2u
+tran 5n 32.2u
 wrdata frame_wave.txt v(pd0) v(pd1) v(pd2) v(pd3) v(out)
 
-* The first slot after reset is lane 0's and warms the conveyor up, so lanes 1 to 3
-* are read in their first slots and lane 0 in its second.
+* The first frame after reset warms the channel up: its slots still carry a start-up
+* error of up to 0.2%. Lanes are read in the second frame, slots 4 to 7.
 let start = 150.5n
 let cycle = 50n
-let lane = 1
+let lane = 4
 echo "" > frame.dat
-while lane < 5
+while lane < 8
   let slot = start + lane*80*cycle
   let at_reset = slot + 11*cycle - 2n
   let at_signal = slot + 42*cycle + 2n
@@ -46,8 +46,8 @@ while lane < 5
   let lane = lane + 1
 end
 
-let frame_end = start + 5*80*cycle - 2n
-let frame_start = start + 80*cycle
+let frame_end = start + 8*80*cycle - 2n
+let frame_start = start + 4*80*cycle
 meas tran supply_current avg i(vdd) from=$&frame_start to=$&frame_end
 let idd_avg_ua = -supply_current*1e6
 echo "idd_avg_ua = $&idd_avg_ua"

@@ -15,7 +15,7 @@ vclk clk 0 pulse(0 {vdd} 0 1n 1n 24n 50n)
 vmode mode 0 {mode*vdd}
 
 * Each photocurrent steps while its lane is held at VRH between its two measured slots.
-.param swap1=12.15u swap2=16.15u swap3=20.15u swap0=24.15u
+.param swap0=24.15u swap1=28.15u swap2=32.15u swap3=36.15u
 ipd0 pd0 0 pwl(0 {first0*full_scale_photo} {swap0} {first0*full_scale_photo} {swap0+100n} {second0*full_scale_photo})
 ipd1 pd1 0 pwl(0 {first1*full_scale_photo} {swap1} {first1*full_scale_photo} {swap1+100n} {second1*full_scale_photo})
 ipd2 pd2 0 pwl(0 {first2*full_scale_photo} {swap2} {first2*full_scale_photo} {swap2+100n} {second2*full_scale_photo})
@@ -23,14 +23,15 @@ ipd3 pd3 0 pwl(0 {first3*full_scale_photo} {swap3} {first3*full_scale_photo} {sw
 
 .control
 save out i(vout_meter) @m.xdut.xdivider.xmunit.msky130_fd_pr__nfet_01v8[id]
-tran 5n 36.2u
+tran 5n 48.2u
 
 let start = 150.5n
 let cycle = 50n
 echo "" > linearity.dat
-let slot = 1
+* the first frame warms the channel up; slots 4 to 11 are read
+let slot = 4
 let level = 0
-while slot < 9
+while slot < 12
   let index = slot % 4
   let at_out = start + (slot + 1)*80*cycle - 2n
   meas tran out_current find i(vout_meter) at=$&at_out
@@ -41,17 +42,17 @@ while slot < 9
   let level = level + 1
 end
 
-* inputs of slots 1 to 8, in slot order: lanes 1, 2, 3, 0, then 1, 2, 3, 0 after their steps
+* inputs of slots 4 to 11, in slot order: lanes 0 to 3, then 0 to 3 after their steps
 let step = 0.9/7
 let inputs = vector(8)
-let inputs[0] = 0.05 + 0*step
-let inputs[1] = 0.05 + 5*step
-let inputs[2] = 0.05 + 2*step
-let inputs[3] = 0.05 + 7*step
-let inputs[4] = 0.05 + 4*step
-let inputs[5] = 0.05 + 1*step
-let inputs[6] = 0.05 + 6*step
-let inputs[7] = 0.05 + 3*step
+let inputs[0] = 0.05 + 7*step
+let inputs[1] = 0.05 + 0*step
+let inputs[2] = 0.05 + 5*step
+let inputs[3] = 0.05 + 2*step
+let inputs[4] = 0.05 + 3*step
+let inputs[5] = 0.05 + 4*step
+let inputs[6] = 0.05 + 1*step
+let inputs[7] = 0.05 + 6*step
 let level = 0
 while level < 8
   let value = inputs[level]

@@ -11,21 +11,22 @@ ipd1 pd1 0 {photo}
 ipd2 pd2 0 {photo}
 ipd3 pd3 0 {photo}
 
-* MODE rises late in slot 4, after lane 0 has sampled C, so slots 5 to 8 share that reference.
-vmode mode 0 pwl(0 0 19.65u 0 19.66u {vdd})
+* MODE rises late in slot 7, after lane 3 has sampled C, so lane 0 samples C in slot 8
+* and slots 9 to 11 share that reference.
+vmode mode 0 pwl(0 0 31.65u 0 31.66u {vdd})
 
 .control
 save i(vout_meter) @m.xdut.xdivider.xmunit.msky130_fd_pr__nfet_01v8[id]
-tran 5n 36.2u
+tran 5n 48.2u
 
-* slots 1 to 4 run in mode 0 and slots 5 to 8 in mode 1; lanes 1, 2, 3, 0 in each
+* the first frame warms the channel up; slots 4 to 7 run in mode 0 and 8 to 11 in mode 1
 let start = 150.5n
 let cycle = 50n
 echo "" > spread.dat
-let slot = 1
-while slot < 9
+let slot = 4
+while slot < 12
   let index = slot % 4
-  let mode = floor((slot - 1)/4)
+  let mode = floor(slot/4) - 1
   let at_out = start + (slot + 1)*80*cycle - 2n
   meas tran out_current find i(vout_meter) at=$&at_out
   meas tran lane_full_scale find @m.xdut.xdivider.xmunit.msky130_fd_pr__nfet_01v8[id] at=$&at_out

@@ -14,7 +14,7 @@ set script [join [list \
     "set output '$png'" \
     "set multiplot layout 2,1" \
     "set ylabel 'node (V)'" \
-    "set xrange \[0:20.2\]" \
+    "set xrange \[0:32.2\]" \
     "plot for \[lane=0:3\] '$wave' using (\$1*1e6):(column(2*lane+2)) with lines title sprintf('PD%d', lane)" \
     "set ylabel 'OUT (V)'" \
     "set xlabel 'time (us)'" \

@@ -22,48 +22,48 @@ C {devices/lab_pin.sym} 200 -30 0 0 {name=l0_P sig_type=std_logic lab=IBC}
 C {devices/lab_pin.sym} 200 30 0 0 {name=l0_M sig_type=std_logic lab=BN}
 C {devices/lab_pin.sym} 180 0 0 1 {name=l0_B sig_type=std_logic lab=VSS}
 T {10 uA lifts VREF 0.4 V above BN} 240 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 540 0 0 0 {name=M1 L=2 W=40 nf=5 mult=1 ad=6.96 as=6.96 pd=49.74 ps=49.74 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 540 0 0 0 {name=M1 L=0.5 W=40 nf=5 mult=1 ad=6.96 as=6.96 pd=49.74 ps=49.74 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 560 -30 0 0 {name=l1_D sig_type=std_logic lab=BN}
 C {devices/lab_pin.sym} 520 0 0 1 {name=l1_G sig_type=std_logic lab=BN}
 C {devices/lab_pin.sym} 560 30 0 0 {name=l1_S sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 560 0 0 0 {name=l1_B sig_type=std_logic lab=VSS}
-T {IBC diode, 8/2 unit per 2 uA, L for matching} 580 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 880 0 0 0 {name=M2 L=2 W=80 nf=10 mult=1 ad=11.6 as=11.6 pd=82.9 ps=82.9 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {IBC diode, 8/0.5 unit per 2 uA, L 0.5 for tail headroom at VY 0.56 V} 580 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 880 0 0 0 {name=M2 L=0.5 W=40 nf=5 mult=1 ad=6.96 as=6.96 pd=49.74 ps=49.74 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 900 -30 0 0 {name=l2_D sig_type=std_logic lab=T1}
 C {devices/lab_pin.sym} 860 0 0 1 {name=l2_G sig_type=std_logic lab=BN}
 C {devices/lab_pin.sym} 900 30 0 0 {name=l2_S sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 900 0 0 0 {name=l2_B sig_type=std_logic lab=VSS}
-T {tail 20 uA, W for 60 mV Vdsat} 920 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1220 0 0 0 {name=M3 L=2 W=40 nf=5 mult=1 ad=6.96 as=6.96 pd=49.74 ps=49.74 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {tail 10 uA, 50 mV above Vdsat at ss_cold with VY 0.56 V} 920 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1220 0 0 0 {name=M3 L=0.5 W=40 nf=5 mult=1 ad=6.96 as=6.96 pd=49.74 ps=49.74 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1240 -30 0 0 {name=l3_D sig_type=std_logic lab=T2}
 C {devices/lab_pin.sym} 1200 0 0 1 {name=l3_G sig_type=std_logic lab=BN}
 C {devices/lab_pin.sym} 1240 30 0 0 {name=l3_S sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1240 0 0 0 {name=l3_B sig_type=std_logic lab=VSS}
 T {tail 10 uA, W for 60 mV Vdsat} 1260 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1560 0 0 0 {name=M4 L=2 W=96 nf=12 mult=1 ad=13.92 as=13.92 pd=99.48 ps=99.48 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 0 0 0 {name=M4 L=0.5 W=96 nf=12 mult=1 ad=13.92 as=13.92 pd=99.48 ps=99.48 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1580 -30 0 0 {name=l4_D sig_type=std_logic lab=X}
 C {devices/lab_pin.sym} 1540 0 0 1 {name=l4_G sig_type=std_logic lab=BN}
 C {devices/lab_pin.sym} 1580 30 0 0 {name=l4_S sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1580 0 0 0 {name=l4_B sig_type=std_logic lab=VSS}
 T {24 uA keeps M10 on at zero line} 1600 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1900 0 0 0 {name=M5 L=2 W=9.6 nf=1 mult=1 ad=2.784 as=2.784 pd=19.78 ps=19.78 nrd=0.0302 nrs=0.0302 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 0 0 0 {name=M5 L=0.5 W=9.6 nf=1 mult=1 ad=2.784 as=2.784 pd=19.78 ps=19.78 nrd=0.0302 nrs=0.0302 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1920 -30 0 0 {name=l5_D sig_type=std_logic lab=Z}
 C {devices/lab_pin.sym} 1880 0 0 1 {name=l5_G sig_type=std_logic lab=BN}
 C {devices/lab_pin.sym} 1920 30 0 0 {name=l5_S sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1920 0 0 0 {name=l5_B sig_type=std_logic lab=VSS}
 T {2.4 uA takes the standing copy out of Z} 1940 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 260 0 0 {name=M6 L=2 W=32 nf=4 mult=1 ad=4.64 as=4.64 pd=33.16 ps=33.16 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 260 0 0 {name=M6 L=2 W=96 nf=12 mult=1 ad=13.92 as=13.92 pd=99.48 ps=99.48 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 220 230 0 0 {name=l6_D sig_type=std_logic lab=C6}
 C {devices/lab_pin.sym} 180 260 0 1 {name=l6_G sig_type=std_logic lab=Y}
 C {devices/lab_pin.sym} 220 290 0 0 {name=l6_S sig_type=std_logic lab=T1}
 C {devices/lab_pin.sym} 220 260 0 0 {name=l6_B sig_type=std_logic lab=VSS}
-T {lvt for tail headroom at 0.7 V} 240 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 540 260 0 0 {name=M7 L=2 W=32 nf=4 mult=1 ad=4.64 as=4.64 pd=33.16 ps=33.16 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {lvt, W 96 lowers V_GS for tail headroom at VY 0.56 V} 240 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 540 260 0 0 {name=M7 L=2 W=96 nf=12 mult=1 ad=13.92 as=13.92 pd=99.48 ps=99.48 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 560 230 0 0 {name=l7_D sig_type=std_logic lab=C7}
 C {devices/lab_pin.sym} 520 260 0 1 {name=l7_G sig_type=std_logic lab=XS}
 C {devices/lab_pin.sym} 560 290 0 0 {name=l7_S sig_type=std_logic lab=T1}
 C {devices/lab_pin.sym} 560 260 0 0 {name=l7_B sig_type=std_logic lab=VSS}
-T {lvt for tail headroom at 0.7 V} 580 300 0 0 0.2 0.2 {}
+T {lvt, W 96 lowers V_GS for tail headroom at VY 0.56 V} 580 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 880 260 0 0 {name=M8 L=4 W=48 nf=2 mult=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 nrd=0.0121 nrs=0.0121 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 900 290 0 0 {name=l8_D sig_type=std_logic lab=A1}
 C {devices/lab_pin.sym} 860 260 0 1 {name=l8_G sig_type=std_logic lab=A1}
@@ -85,10 +85,10 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 260 0 0 {name=C3 model=cap_mim_m3_1 W=10 
 C {devices/lab_pin.sym} 1900 230 0 0 {name=l11_c0 sig_type=std_logic lab=GC}
 C {devices/lab_pin.sym} 1900 290 0 0 {name=l11_c1 sig_type=std_logic lab=VSS}
 T {shunts the gate at high frequency, keeps M10 source from looking inductive} 1940 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 520 0 0 {name=C1 model=cap_mim_m3_1 W=24 L=24 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 520 0 0 {name=C1 model=cap_mim_m3_1 W=28 L=28 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 200 490 0 0 {name=l12_c0 sig_type=std_logic lab=GCZ}
 C {devices/lab_pin.sym} 200 550 0 0 {name=l12_c1 sig_type=std_logic lab=VSS}
-T {1.2 pF, X loop dominant pole} 240 560 0 0 0.2 0.2 {}
+T {1.6 pF, X loop dominant pole, 63 deg at ff_hot} 240 560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 540 520 0 0 {name=M10 L=0.25 W=120 nf=24 mult=1 ad=17.4 as=17.4 pd=126.96 ps=126.96 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 560 490 0 0 {name=l13_D sig_type=std_logic lab=D}
 C {devices/lab_pin.sym} 520 520 0 1 {name=l13_G sig_type=std_logic lab=GC}

@@ -60,17 +60,21 @@ C {devices/lab_pin.sym} 1600 630 0 0 {name=l36 sig_type=std_logic lab=m}
 C {devices/lab_pin.sym} 1600 690 0 0 {name=l37 sig_type=std_logic lab=r}
 C {devices/lab_pin.sym} 1580 660 0 0 {name=l38 sig_type=std_logic lab=VSS}
 T {0.25 V of drain room for MUNIT and MOUT at 10 uA} 1640 700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2000 660 0 0 {name=RR W=1 L=20 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2000 660 0 0 {name=RR W=1 L=16 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2000 630 0 0 {name=l39 sig_type=std_logic lab=r}
 C {devices/lab_pin.sym} 2000 690 0 0 {name=l40 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1980 660 0 0 {name=l41 sig_type=std_logic lab=VSS}
-T {lifts the loop sources 0.2 to 0.45 V for the tail} 2040 700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 660 0 0 {name=MT L=1 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {lifts the loop sources 0.1 to 0.3 V, low enough for MCO at 115% at ss_cold} 2040 700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 660 0 0 {name=MT L=1 W=10 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2420 630 0 0 {name=l42 sig_type=std_logic lab=s}
 C {devices/lab_pin.sym} 2380 660 0 0 {name=l43 sig_type=std_logic lab=UNIT}
 C {devices/lab_pin.sym} 2420 690 0 0 {name=l44 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2420 660 0 0 {name=l45 sig_type=std_logic lab=VSS}
-T {tail, closes the UNIT loop} 2440 700 0 0 0.2 0.2 {}
+T {tail, W for 20 uA at 25 mV V_DS with UNIT under 1 V at ss_cold} 2440 700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 660 0 0 {name=CU model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2800 630 0 0 {name=l54 sig_type=std_logic lab=UNIT}
+C {devices/lab_pin.sym} 2800 690 0 0 {name=l55 sig_type=std_logic lab=VSS}
+T {2 pF, dominant pole of the UNIT loop} 2840 700 0 0 0.2 0.2 {}
 T {OUTPUT MIRROR} 0 840 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 880 0 0 {name=MPO0 L=4 W=16 nf=2 mult=1 ad=2.32 as=4.64 pd=16.58 ps=33.16 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 910 0 0 {name=l46 sig_type=std_logic lab=o}

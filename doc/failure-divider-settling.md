@@ -18,3 +18,5 @@ divider_transfer at tt then gives settle_ns = 292 from the keep-alive state. Bot
 ## Cost
 
 The smaller devices raise the worst transfer error at tt from 1.6% to 2.6% of full scale, see failure-divider-drain-voltage.md.
+
+With UNIT and IBD from karis_bias, the 10 um tail and the 2 pF on UNIT (failure-divider-unit-compliance.md), divider_transfer gives settle_ns = 350 at tt, 412 at ss_cold and 343 at ff_hot (runs divfix_dt_c_tt, divfix_dt_c_ss_cold and divfix_dt_c_ff_hot).
