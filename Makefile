@@ -59,7 +59,7 @@ clean:
 
 # RELTOL CONVERGENCE
 # The chain benches at tt with reltol 1e-4 beside the default 1e-3 (spread on its first two
-# mismatch samples). Run with make -j to have the benches side by side.
+# mismatch samples, wide range). Run with make -j to have the benches side by side.
 RELTOL_BENCHES := frame linearity spread settling
 RELTOL_RUNS := $(foreach bench,$(RELTOL_BENCHES),build/reltol/default_$(bench).txt build/reltol/tight_$(bench).txt)
 
@@ -71,8 +71,11 @@ build/reltol/karis_reltol.toml: signoff/karis.toml
 	@mkdir -p build/reltol
 	sed -e '/^\[library\]/i [spice]\noptions = "reltol=1e-4"\n' $< > $@
 
+RELTOL_ARGS = --corner tt $(if $(filter spread,$*),--samples 2 --at wide=1 -j 3,--samples 0 -j 1)
+
 build/reltol/default_%.txt: all
-	signoff sim signoff/karis.toml $* --corner tt --samples 2 -j 1 --out build/reltol/default_$* > $@ 2>&1
+	@mkdir -p build/reltol
+	signoff sim signoff/karis.toml $* $(RELTOL_ARGS) --out build/reltol/default_$* > $@ 2>&1 || { cat $@; exit 1; }
 
 build/reltol/tight_%.txt: all build/reltol/karis_reltol.toml
-	signoff sim build/reltol/karis_reltol.toml $* --corner tt --samples 2 -j 1 --out build/reltol/tight_$* > $@ 2>&1
+	signoff sim build/reltol/karis_reltol.toml $* $(RELTOL_ARGS) --out build/reltol/tight_$* > $@ 2>&1 || { cat $@; exit 1; }
