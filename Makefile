@@ -51,7 +51,7 @@ test: all lint tcl-test signoff
 
 # One frame at one corner, with a plot of the four lanes
 frame: all
-	signoff sim signoff/karis.toml frame --corner $(CORNER)
+	signoff sim signoff/karis.toml frame --corner $(CORNER) --samples 0 -j 2
 	tclsh tcl/plot_frame.tcl build/signoff/karis.sim.frame/spec/frame/$(CORNER) build/frame_$(CORNER).png
 
 clean:

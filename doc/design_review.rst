@@ -16,17 +16,17 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - Three identical sinking memory cells can't source the difference current. At 50% input B turns off and stores zero, and at zero input the reset pedestal makes the difference negative.
      - high
      - Each cell has its own bias J of at least 1.3 times the full-scale difference, so its terminal current flows either way.
-     - memory_pattern (pattern from -2% to 115%), frame with extremes = 1 (0% and 115% lanes)
+     - memory_pattern (pattern from -2% to 115%), row function_extremes (frame with lanes at 0%, 115%, 50% and 100%)
    * - R2
      - A plain NMOS cascode with its source at X and a PMOS diode above it have no headroom at ss_cold with 260 uA. X sags and the readout leaves saturation.
      - high
      - Regulated cascode in nfet_01v8_lvt with its body on X, its drain held by a PMOS source set by a second loop, Z a scaled copy of that source. Headroom rule at ss_cold with 1.1 times the largest line current.
-     - conveyor_headroom at ss_cold, function row, conveyor_loop
+     - row conveyor_headroom at every corner, row function, conveyor_loop
    * - R3
      - A standard-threshold select switch has 0.07 V of overdrive at ss_cold and acts as a cascode.
      - medium
      - Low-threshold select sized for at most 0.1 V drop.
-     - readout_sweep (select_drop_mv) at ss_cold
+     - row select_drop (readout_sweep) at every corner
    * - R4
      - A pfet_01v8 reference switch and range gate at 1.1 V have no overdrive at ss_cold, so the node stalls or the reference moves with the input.
      - high
@@ -36,7 +36,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - The shared memory input node has no DC path between samples and rails within 35 ns.
      - high
      - One memory always tracks, with break before make in the phase drivers.
-     - memory_pattern (in_excursion_mv), frame (in_excursion_mv), settling
+     - memory_pattern (in_excursion_mv), row input_excursion (frame), settling
    * - R6
      - The readout's gm changes by 1.12 to 1.6 over the swing, which alone gives 0.7% to 2% INL.
      - high
@@ -51,7 +51,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - About 59 whole-channel frames fill most of the CI budget, and spread is the size of the default reltol.
      - medium
      - Frame budget of 2 CPU minutes, CPU table in the README, reltol convergence shown for spread and INL.
-     - CPU table in the README, reltol runs
+     - CPU table and reltol table in the README (make reltol)
    * - R9
      - A nominal wide full-scale charge is 113% of full scale at cap low, with the node at 1.04 V.
      - medium
