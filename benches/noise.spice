@@ -5,18 +5,7 @@ KARIS noise: .noise on the tracking and output configurations, wide range
 * tracks. Output: B and C on NUM and DEN.
 .param reset_on=1 reference_on=0 output_on=0
 
-.include $ROOT/spice/karis_channel.spice
-
-* SUPPLY, LEVELS AND REFERENCE
-vdd vdd 0 {vdd}
-vrh vrh_source 0 1.5
-rrh vrh_source vrh 20
-crh vrh 0 100n
-vrl vrl_source 0 1.1
-rrl vrl_source vrl 20
-crl vrl 0 100n
-iref vdd iref 10u
-rref vdd iref 100meg
+.include $ROOT/benches/channel_surroundings.spice
 
 * CONTROLS
 * Static levels through 1 kOhm stand in for the sequencer's buffers, since nothing switches here.
@@ -38,25 +27,14 @@ vsc sc_source 0 {output_on*vdd}
 rsc sc_source sc 1k
 voe oe_source 0 {output_on*vdd}
 roe oe_source out_en 1k
-vwide wide_source 0 {wide*vdd}
-rwide wide_source wide 1k
 
-* PHOTODIODES
-cpd0 pd0 0 0.2p
-cpd1 pd1 0 0.2p
-cpd2 pd2 0 0.2p
-cpd3 pd3 0 0.2p
+* PHOTOCURRENT, ALSO THE NOISE INPUT
 ipd0 pd0 0 dc 0.97u ac 1
 
 * CHANNEL
 * Idle lanes are held at VRH with select off.
 xdut vdd 0 vrh vrl iref wide pd0 pd1 pd2 pd3 rsth_n0 idle idle idle
 + rstl_n0 off off off sel0 idle idle idle sa sb sc out_en out karis_channel
-
-* MONITOR ADC INPUT
-vout_meter out out_load 0
-xload out_load 0 0 sky130_fd_pr__res_high_po w=0.35 l=49.3 mult=1
-xcload out_load 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=24.7 mf=1 m=1
 
 .control
 * Scalars are kept as variables, since each analysis starts a new plot.
