@@ -26,7 +26,7 @@ proc linearity_figures {samples} {
     for {set level 0} {[dict exists $samples input$level]} {incr level} {
         lassign [require $samples input$level out$level full_scale$level] input out full_scale
         lappend inputs $input
-        lappend outputs [expr {$out / $full_scale}]
+        lappend outputs [share $out $full_scale "level $level"]
     }
     if {[llength $inputs] != 8} {
         error "linearity needs eight levels, found [llength $inputs]"
@@ -39,7 +39,7 @@ proc spread_figures {samples} {
         set ratios {}
         foreach lane $::lanes {
             lassign [require $samples mode${mode}_lane${lane}_out mode${mode}_lane${lane}_full_scale] out full_scale
-            lappend ratios [expr {$out / $full_scale}]
+            lappend ratios [share $out $full_scale "lane $lane in mode $mode"]
         }
         print $figure [lane_deviation $ratios 1]
         print $difference [max_difference $ratios]

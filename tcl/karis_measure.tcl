@@ -1,7 +1,7 @@
 # Figures of the KARIS channel benches, from the samples that the decks write.
 
 namespace eval karis::measure {
-    namespace export read_samples require node_ratio lane_errors worst fit_line inl_pct lane_deviation max_difference
+    namespace export read_samples require share node_ratio lane_errors worst fit_line inl_pct lane_deviation max_difference
 }
 
 # READING
@@ -52,6 +52,14 @@ proc karis::measure::require {samples args} {
 
 # RATIOS
 
+# An output as a share of the full-scale current read with it.
+proc karis::measure::share {out full_scale what} {
+    if {$full_scale <= 0} {
+        error "full-scale current $full_scale of $what is not positive"
+    }
+    return [expr {$out / $full_scale}]
+}
+
 # The node ratio that the channel must reproduce: the integrated swing over the
 # reference swing, both from the reset level.
 proc karis::measure::node_ratio {reset signal reference} {
@@ -68,11 +76,8 @@ proc karis::measure::lane_errors {samples lanes} {
     set errors {}
     foreach lane $lanes {
         lassign [require $samples lane${lane}_reset lane${lane}_signal lane${lane}_reference lane${lane}_out lane${lane}_full_scale] reset signal reference out full_scale
-        if {$full_scale <= 0} {
-            error "full-scale current $full_scale of lane $lane is not positive"
-        }
         set ratio [node_ratio $reset $signal $reference]
-        lappend errors [expr {abs($out / $full_scale - $ratio) * 100.0}]
+        lappend errors [expr {abs([share $out $full_scale "lane $lane"] - $ratio) * 100.0}]
     }
     return $errors
 }

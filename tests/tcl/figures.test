@@ -54,6 +54,14 @@ test linearity-gain "outputs over their own full scale: a doubled I_FS with doub
     lassign [run linearity [write_samples linearity_gain.dat $text]] status output
     list $status [expr {[lindex [regexp -inline -line {^inl_pct = (\S+)$} $output] 1] < 1e-9}]
 } -result {0 1}
+test linearity-zero-scale "a level whose full scale reads zero fails" -body {
+    set text ""
+    for {set level 0} {$level < 8} {incr level} {
+        set input [expr {0.05 + $level * 0.9 / 7}]
+        append text "input$level $input\nout$level [expr {$input * 1e-05}]\nfull_scale$level [expr {$level == 3 ? 0 : 1e-05}]\n"
+    }
+    lindex [run linearity [write_samples linearity_zero.dat $text]] 0
+} -result 1
 test linearity-straight "a straight channel has no INL" -body {
     set text ""
     for {set level 0} {$level < 8} {incr level} {

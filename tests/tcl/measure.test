@@ -21,6 +21,12 @@ test lane_errors-known "lane errors against the node ratio, in percent" -body {
     set samples [read_samples [file join [file dirname [info script]] .. cases frame_known.dat]]
     lmap error [lane_errors $samples {0 1 2 3}] {format %.4f $error}
 } -result {0.0000 1.0000 0.0000 0.5000}
+test share-known "an output over its full scale" -body {
+    format %.3f [share 4e-06 1e-05 "lane 0"]
+} -result 0.400
+test share-negative "a full scale read with the wrong sign is refused" -body {
+    share 4e-06 -1e-05 "lane 0"
+} -returnCodes error -match glob -result "*not positive*"
 test worst-first "worst picks the larger of unequal values" -body {
     worst {0.3 0.1}
 } -result {0 0.3}
