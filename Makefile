@@ -8,12 +8,14 @@ CELLS := karis_lane karis_conveyor karis_memories karis_divider karis_bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM_HOME := build/xschem/home
 COSIM := build/cosim/karis_sequencer_cosim.so
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/karis_*.tcl))
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all netlist cosim lint tcl-test signoff test frame reltol clean
+.PHONY: all netlist cosim layout lint tcl-test signoff test frame reltol clean
 
-all: netlist cosim
+all: netlist cosim layout
 
 # SCHEMATICS
 netlist: $(NETLISTS)
@@ -24,6 +26,15 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc
 	HOME=$(abspath $(XSCHEM_HOME)) xschem --rcfile xschem/xschemrc -n -s -q -x \
 	  --tcl 'set undo_type memory' -o $(abspath build/xschem) -N $*.spice $<
 	@grep -q '^\*\*\.subckt $* ' $@ || { echo "netlist of $* has no subckt line"; rm -f $@; exit 1; }
+
+# LAYOUT
+# Each script draws one cell with the kit's device generators and writes its GDS in build/layout.
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) < /dev/null > $*.log 2>&1 || { cat $*.log; exit 1; }
+	@test -f $@ || { cat build/layout/$*.log; echo "magic wrote no $@"; exit 1; }
 
 # SEQUENCER FOR D_COSIM
 # vlnggen names the library after its one Verilog file, so the sources are joined into it.

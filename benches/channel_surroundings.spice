@@ -33,3 +33,9 @@ cpd3 pd3 0 0.2p
 vout_meter out out_load 0
 xload out_load 0 0 sky130_fd_pr__res_high_po w=0.35 l=49.3 mult=1
 xcload out_load 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=24.7 mf=1 m=1
+
+* ADC REFERENCE INPUT
+* The full-scale copy meets the same load as the output, as a ratiometric ADC's reference.
+vfs_meter fs fs_load 0
+xfsload fs_load 0 0 sky130_fd_pr__res_high_po w=0.35 l=49.3 mult=1
+xcfsload fs_load 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=24.7 mf=1 m=1

@@ -7,7 +7,7 @@ IREF 0 iref 10u
 RREF iref 0 1meg
 
 * BIAS AND CONVEYOR
-xbias vddb 0 iref vy unit ibc ibm ibd karis_bias
+xbias vddb 0 iref vy unit fs ibc ibm ibd karis_bias
 xdut vddc 0 x vy z ibc x d d karis_conveyor
 VLINE x line 0
 VUNIT unit 0 0.6

@@ -7,7 +7,7 @@ vdd vdd 0 {vdd}
 vsrc src 0 {vdd}
 iref src iref 10u
 rref src iref 100meg
-xbias src 0 iref vy unit ibc ibm ibd karis_bias
+xbias src 0 iref vy unit fs ibc ibm ibd karis_bias
 vibc ibc 0 0.6
 vibm ibm 0 0.6
 
@@ -32,7 +32,7 @@ xdut vdd 0 num den unit out ibd karis_divider
 vdd2 vdd2 0 {vdd}
 iref2 vdd2 iref2 10u
 rref2 vdd2 iref2 100meg
-xbias2 vdd2 0 iref2 vy2 unit2 ibc2 ibm2 ibd2 karis_bias
+xbias2 vdd2 0 iref2 vy2 unit2 fs2 ibc2 ibm2 ibd2 karis_bias
 vibc2 ibc2 0 0.6
 vibm2 ibm2 0 0.6
 inum2 vdd2 num2 pwl(0 1u 1u 1u 1.002u 0.8u)
@@ -48,7 +48,7 @@ xdut2 vdd2 0 num2 den2 unit2 out2 ibd2 karis_divider
 vdd3 vdd3 0 {vdd}
 iref3 vdd3 iref3 10u
 rref3 vdd3 iref3 100meg
-xbias3 vdd3 0 iref3 vy3 unit3 ibc3 ibm3 ibd3 karis_bias
+xbias3 vdd3 0 iref3 vy3 unit3 fs3 ibc3 ibm3 ibd3 karis_bias
 vibc3 ibc3 0 0.6
 vibm3 ibm3 0 0.6
 inum3 vdd3 num3 pwl(0 0 1u 0 1.002u 0.8u)
@@ -67,7 +67,7 @@ xdut3 vdd3 0 num3 den3 unit3 out3 ibd3 karis_divider
 vdd4 vdd4 0 {vdd}
 iref4 vdd4 iref4 10u
 rref4 vdd4 iref4 100meg
-xbias4 vdd4 0 iref4 vy4 unit4 ibc4 ibm4 ibd4 karis_bias
+xbias4 vdd4 0 iref4 vy4 unit4 fs4 ibc4 ibm4 ibd4 karis_bias
 vibc4 ibc4 0 0.6
 vibm4 ibm4 0 0.6
 vunit4 unit4 0 0.5

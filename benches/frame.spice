@@ -6,6 +6,7 @@ KARIS frame: four lanes at 20, 40, 60 and 80% of narrow full scale
 .param level2={extremes ? 0.5 : 0.6} level3={extremes ? 1.0 : 0.8}
 .param photo0={level0*full_scale_photo} photo1={level1*full_scale_photo}
 .param photo2={level2*full_scale_photo} photo3={level3*full_scale_photo}
+.csparam level0={level0} level1={level1} level2={level2} level3={level3}
 
 .include $ROOT/benches/channel_common.spice
 vclk clk 0 pulse(0 {vdd} 0 1n 1n 24n 50n)
@@ -16,7 +17,7 @@ ipd2 pd2 0 {photo2}
 ipd3 pd3 0 {photo3}
 
 .control
-save pd0 pd1 pd2 pd3 out xdut.mem_in i(vdd) i(vout_meter) @m.xdut.xdivider.xmunit.msky130_fd_pr__nfet_01v8[id]
+save pd0 pd1 pd2 pd3 out xdut.mem_in i(vdd) i(vout_meter) i(vfs_meter)
 tran 5n 32.2u
 wrdata frame_wave.txt v(pd0) v(pd1) v(pd2) v(pd3) v(out)
 
@@ -37,7 +38,7 @@ while lane < 8
   meas tran signal_level find v(pd$&index) at=$&at_signal
   meas tran reference_level find v(pd$&index) at=$&at_reference
   meas tran out_current find i(vout_meter) at=$&at_out
-  meas tran lane_full_scale find @m.xdut.xdivider.xmunit.msky130_fd_pr__nfet_01v8[id] at=$&at_out
+  meas tran lane_full_scale find i(vfs_meter) at=$&at_out
   echo "lane{$&index}_reset $&reset_level" >> frame.dat
   echo "lane{$&index}_signal $&signal_level" >> frame.dat
   echo "lane{$&index}_reference $&reference_level" >> frame.dat
@@ -45,6 +46,11 @@ while lane < 8
   echo "lane{$&index}_full_scale $&lane_full_scale" >> frame.dat
   let lane = lane + 1
 end
+
+echo "lane0_level $&level0" >> frame.dat
+echo "lane1_level $&level1" >> frame.dat
+echo "lane2_level $&level2" >> frame.dat
+echo "lane3_level $&level3" >> frame.dat
 
 let frame_end = start + 8*80*cycle - 2n
 let frame_start = start + 4*80*cycle

@@ -22,7 +22,7 @@ ipd2 pd2 0 pwl(0 {first2*full_scale_photo} {swap2} {first2*full_scale_photo} {sw
 ipd3 pd3 0 pwl(0 {first3*full_scale_photo} {swap3} {first3*full_scale_photo} {swap3+100n} {second3*full_scale_photo})
 
 .control
-save out i(vout_meter) @m.xdut.xdivider.xmunit.msky130_fd_pr__nfet_01v8[id]
+save out i(vout_meter) i(vfs_meter)
 tran 5n 48.2u
 
 let start = 150.5n
@@ -35,7 +35,7 @@ while slot < 12
   let index = slot % 4
   let at_out = start + (slot + 1)*80*cycle - 2n
   meas tran out_current find i(vout_meter) at=$&at_out
-  meas tran slot_full_scale find @m.xdut.xdivider.xmunit.msky130_fd_pr__nfet_01v8[id] at=$&at_out
+  meas tran slot_full_scale find i(vfs_meter) at=$&at_out
   echo "out{$&level} $&out_current" >> linearity.dat
   echo "full_scale{$&level} $&slot_full_scale" >> linearity.dat
   let slot = slot + 1

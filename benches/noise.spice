@@ -34,7 +34,7 @@ ipd0 pd0 0 dc 0.97u ac 1
 * CHANNEL
 * Idle lanes are held at VRH with select off.
 xdut vdd 0 vrh vrl iref wide pd0 pd1 pd2 pd3 rsth_n0 idle idle idle
-+ rstl_n0 off off off sel0 idle idle idle sa sb sc out_en out karis_channel
++ rstl_n0 off off off sel0 idle idle idle sa sb sc out_en out fs karis_channel
 
 .control
 * Scalars are kept as variables, since each analysis starts a new plot.
@@ -70,7 +70,7 @@ alterparam reset_on=1
 alterparam output_on=1
 reset
 op
-let value = @m.xdut.xdivider.xmunit.msky130_fd_pr__nfet_01v8[id]
+let value = i(vfs_meter)
 set full_scale_current = "$&value"
 let value = v(out_load)/i(vout_meter)
 set load = "$&value"

@@ -16,7 +16,7 @@ ipd3 pd3 0 {photo}
 vmode mode 0 pwl(0 0 31.65u 0 31.66u {vdd})
 
 .control
-save i(vout_meter) @m.xdut.xdivider.xmunit.msky130_fd_pr__nfet_01v8[id]
+save i(vout_meter) i(vfs_meter)
 tran 5n 48.2u
 
 * the first frame warms the channel up; slots 4 to 7 run in mode 0 and 8 to 11 in mode 1
@@ -29,7 +29,7 @@ while slot < 12
   let mode = floor(slot/4) - 1
   let at_out = start + (slot + 1)*80*cycle - 2n
   meas tran out_current find i(vout_meter) at=$&at_out
-  meas tran lane_full_scale find @m.xdut.xdivider.xmunit.msky130_fd_pr__nfet_01v8[id] at=$&at_out
+  meas tran lane_full_scale find i(vfs_meter) at=$&at_out
   echo "mode{$&mode}_lane{$&index}_out $&out_current" >> spread.dat
   echo "mode{$&mode}_lane{$&index}_full_scale $&lane_full_scale" >> spread.dat
   let slot = slot + 1

@@ -2,7 +2,7 @@
 
 .subckt karis_channel VDD VSS VRH VRL IREF WIDE PD0 PD1 PD2 PD3
 + RSTH_N0 RSTH_N1 RSTH_N2 RSTH_N3 RSTL_N0 RSTL_N1 RSTL_N2 RSTL_N3
-+ SEL0 SEL1 SEL2 SEL3 SA SB SC OUT_EN OUT
++ SEL0 SEL1 SEL2 SEL3 SA SB SC OUT_EN OUT FS
 
 * LANES
 xlane0 VDD VSS PD0 VRH VRL line RSTH_N0 RSTL_N0 SEL0 WIDE karis_lane
@@ -21,7 +21,7 @@ xmemories VDD VSS mem_in num den SA SB SC OUT_EN ibm mem_in memory_cascode memor
 
 * DIVIDER AND BIAS
 xdivider VDD VSS num den unit OUT ibd karis_divider
-xbias VDD VSS IREF vy unit ibc ibm ibd karis_bias
+xbias VDD VSS IREF vy unit FS ibc ibm ibd karis_bias
 
 * ESTIMATED WIRE LOADS
 * Estimates for routes not yet drawn, at about 0.2 fF/um with fringe; they go once the
@@ -33,6 +33,7 @@ cwire_den den VSS 15f
 cwire_unit unit VSS 15f
 cwire_vy vy VSS 25f
 cwire_out OUT VSS 20f
+cwire_fs FS VSS 20f
 cwire_pd0 PD0 VSS 5f
 cwire_pd1 PD1 VSS 5f
 cwire_pd2 PD2 VSS 5f

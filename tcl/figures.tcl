@@ -18,6 +18,14 @@ proc frame_figures {samples} {
     lassign [worst $errors] lane error
     print error_pct $error
     print worst_lane $lane
+
+    # A lane without light reads the channel's offset, which must not hide below zero.
+    foreach lane $::lanes {
+        lassign [require $samples lane${lane}_level lane${lane}_out lane${lane}_full_scale] level out full_scale
+        if {$level == 0} {
+            print zero_out_pct [expr {[share $out $full_scale "lane $lane"] * 100.0}]
+        }
+    }
 }
 
 proc linearity_figures {samples} {
@@ -47,15 +55,22 @@ proc spread_figures {samples} {
 }
 
 proc settling_figures {samples} {
-    lassign [require $samples full_scale] full_scale
+    lassign [require $samples full_scale late_after last_after] full_scale late_after last_after
+    if {$last_after <= $late_after} {
+        error "the last reading ($last_after s) must come after the late one ($late_after s)"
+    }
     set errors {}
+    set droops {}
     foreach order {1 2} {
-        lassign [require $samples order${order}_end order${order}_final] end final
-        set error [expr {abs($end - $final) / $full_scale * 100.0}]
+        lassign [require $samples order${order}_end order${order}_late order${order}_last] end late last
+        lassign [settled_value $end $late $last $late_after $last_after] final slope
+        set error [expr {abs([share $end $full_scale "order $order"] - $final / $full_scale) * 100.0}]
         print order${order}_error_pct $error
         lappend errors $error
+        lappend droops [expr {abs($slope) / $full_scale * 100.0 * 1e-6}]
     }
     print error_pct [lindex [worst $errors] 1]
+    print droop_pct_per_us [lindex [worst $droops] 1]
 }
 
 proc main {argv} {

@@ -1,7 +1,7 @@
 # Figures of the KARIS channel benches, from the samples that the decks write.
 
 namespace eval karis::measure {
-    namespace export read_samples require share node_ratio lane_errors worst fit_line inl_pct lane_deviation max_difference
+    namespace export read_samples require share node_ratio lane_errors worst fit_line inl_pct lane_deviation max_difference settled_value
 }
 
 # READING
@@ -157,4 +157,17 @@ proc karis::measure::max_difference {values} {
         error "a difference needs two or more lanes"
     }
     return [expr {([tcl::mathfunc::max {*}$values] - [tcl::mathfunc::min {*}$values]) * 100.0}]
+}
+
+# SETTLING
+
+# The held memories droop after the output phase, so the settled output is the line
+# through two later readings taken back to the end of the phase. Returns that value
+# and the droop in A/s. Times are after the end of the phase.
+proc karis::measure::settled_value {end late last late_after last_after} {
+    if {$late_after <= 0 || $last_after <= $late_after} {
+        error "readings at $late_after s and $last_after s are not after the phase and in order"
+    }
+    set slope [expr {($last - $late) / ($last_after - $late_after)}]
+    return [list [expr {$last - $slope * $last_after}] $slope]
 }

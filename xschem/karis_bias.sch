@@ -11,6 +11,7 @@ C {devices/iopin.sym} -200 40 0 0 {name=p2 lab=VSS}
 C {devices/ipin.sym} -200 80 0 0 {name=p3 lab=IREF}
 C {devices/opin.sym} -200 120 0 0 {name=p4 lab=VY}
 C {devices/opin.sym} -200 160 0 0 {name=p5 lab=UNIT}
+C {devices/opin.sym} -200 180 0 0 {name=p9 lab=FS}
 C {devices/opin.sym} -200 200 0 0 {name=p6 lab=IBC}
 C {devices/opin.sym} -200 240 0 0 {name=p7 lab=IBM}
 C {devices/opin.sym} -200 280 0 0 {name=p8 lab=IBD}
@@ -124,3 +125,15 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 200 780 0 0 {name=C1 model=cap_mim_m3_1 W=20 L
 C {devices/lab_pin.sym} 200 750 0 0 {name=l18_c0 sig_type=std_logic lab=VY}
 C {devices/lab_pin.sym} 200 810 0 0 {name=l18_c1 sig_type=std_logic lab=VSS}
 T {0.8 pF, quiets VY} 240 820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 540 780 0 0 {name=M17 L=2 W=40 nf=4 mult=1 ad=5.8 as=5.8 pd=41.16 ps=41.16 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 560 810 0 0 {name=l19_D sig_type=std_logic lab=SFS}
+C {devices/lab_pin.sym} 520 780 0 1 {name=l19_G sig_type=std_logic lab=PG}
+C {devices/lab_pin.sym} 560 750 0 0 {name=l19_S sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 560 780 0 0 {name=l19_B sig_type=std_logic lab=VDD}
+T {copy of UNIT for the ADC reference} 580 820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 880 780 0 0 {name=M18 L=1 W=40 nf=4 mult=1 ad=5.8 as=5.8 pd=41.16 ps=41.16 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 900 810 0 0 {name=l20_D sig_type=std_logic lab=FS}
+C {devices/lab_pin.sym} 860 780 0 1 {name=l20_G sig_type=std_logic lab=PC}
+C {devices/lab_pin.sym} 900 750 0 0 {name=l20_S sig_type=std_logic lab=SFS}
+C {devices/lab_pin.sym} 900 780 0 0 {name=l20_B sig_type=std_logic lab=VDD}
+T {cascode like M10} 920 820 0 0 0.2 0.2 {}

@@ -26,19 +26,19 @@ C {devices/lab_pin.sym} 520 0 0 1 {name=l2_g sig_type=std_logic lab=SEL_G}
 C {devices/lab_pin.sym} 560 30 0 0 {name=l2_s sig_type=std_logic lab=DRAIN}
 C {devices/lab_pin.sym} 560 0 0 0 {name=l2_b sig_type=std_logic lab=VSS}
 T {lvt, 75 mV drop at ss_cold, drop also flattens gm at top} 580 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 880 0 0 0 {name=MRST L=0.2 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 880 0 0 0 {name=MRST L=0.2 W=4.5 nf=1 mult=1 ad=1.305 as=1.305 pd=9.58 ps=9.58 nrd=0.0644 nrs=0.0644 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 900 -30 0 0 {name=l3_t sig_type=std_logic lab=VRH}
 C {devices/lab_pin.sym} 860 0 0 1 {name=l3_g sig_type=std_logic lab=RSTH_G}
 C {devices/lab_pin.sym} 900 30 0 0 {name=l3_s sig_type=std_logic lab=PD}
 C {devices/lab_pin.sym} 900 0 0 0 {name=l3_b sig_type=std_logic lab=VRH}
 T {W for 0.77 kOhm like the VRL pair, L 0.2 cuts leakage} 920 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 1220 0 0 0 {name=MREF L=0.5 W=3.6 nf=1 mult=1 ad=1.044 as=1.044 pd=7.78 ps=7.78 nrd=0.0806 nrs=0.0806 sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 1220 0 0 0 {name=MREF L=0.5 W=1.8 nf=1 mult=1 ad=0.522 as=0.522 pd=4.18 ps=4.18 nrd=0.1611 nrs=0.1611 sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
 C {devices/lab_pin.sym} 1240 -30 0 0 {name=l4_t sig_type=std_logic lab=PD}
 C {devices/lab_pin.sym} 1200 0 0 1 {name=l4_g sig_type=std_logic lab=RSTL_B}
 C {devices/lab_pin.sym} 1240 30 0 0 {name=l4_s sig_type=std_logic lab=VRL}
 C {devices/lab_pin.sym} 1240 0 0 0 {name=l4_b sig_type=std_logic lab=VSS}
 T {native, conducts at 1.1 V at ss_cold, 0.68 kOhm with MREFP} 1260 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1560 0 0 0 {name=MREFP L=0.2 W=6 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.0483 nrs=0.0483 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1560 0 0 0 {name=MREFP L=0.2 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1580 -30 0 0 {name=l5_t sig_type=std_logic lab=VRL}
 C {devices/lab_pin.sym} 1540 0 0 1 {name=l5_g sig_type=std_logic lab=RSTL_G}
 C {devices/lab_pin.sym} 1580 30 0 0 {name=l5_s sig_type=std_logic lab=PD}
@@ -66,19 +66,19 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 880 200 0 0 {name=CBASE model=cap_mim_m3_1 W=2
 C {devices/lab_pin.sym} 880 170 0 0 {name=l9_t sig_type=std_logic lab=PD}
 C {devices/lab_pin.sym} 880 230 0 0 {name=l9_b sig_type=std_logic lab=VSS}
 T {0.90 pF base, dominates the node} 920 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1220 200 0 0 {name=CRANGE1 model=cap_mim_m3_1 W=20.25 L=20.25 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1220 200 0 0 {name=CRANGE1 model=cap_mim_m3_1 W=20.32 L=20.32 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 170 0 0 {name=l10_t sig_type=std_logic lab=RANGE}
 C {devices/lab_pin.sym} 1220 230 0 0 {name=l10_b sig_type=std_logic lab=VSS}
 T {quarter of 3.33 pF, wide to narrow 4.0 at tt} 1260 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 200 0 0 {name=CRANGE2 model=cap_mim_m3_1 W=20.25 L=20.25 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 200 0 0 {name=CRANGE2 model=cap_mim_m3_1 W=20.32 L=20.32 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1560 170 0 0 {name=l11_t sig_type=std_logic lab=RANGE}
 C {devices/lab_pin.sym} 1560 230 0 0 {name=l11_b sig_type=std_logic lab=VSS}
 T {quarter of 3.33 pF, wide to narrow 4.0 at tt} 1600 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 200 0 0 {name=CRANGE3 model=cap_mim_m3_1 W=20.25 L=20.25 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 200 0 0 {name=CRANGE3 model=cap_mim_m3_1 W=20.32 L=20.32 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1900 170 0 0 {name=l12_t sig_type=std_logic lab=RANGE}
 C {devices/lab_pin.sym} 1900 230 0 0 {name=l12_b sig_type=std_logic lab=VSS}
 T {quarter of 3.33 pF, wide to narrow 4.0 at tt} 1940 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 400 0 0 {name=CRANGE4 model=cap_mim_m3_1 W=20.25 L=20.25 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 400 0 0 {name=CRANGE4 model=cap_mim_m3_1 W=20.32 L=20.32 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 200 370 0 0 {name=l13_t sig_type=std_logic lab=RANGE}
 C {devices/lab_pin.sym} 200 430 0 0 {name=l13_b sig_type=std_logic lab=VSS}
 T {quarter of 3.33 pF, wide to narrow 4.0 at tt} 240 440 0 0 0.2 0.2 {}
@@ -178,5 +178,23 @@ C {devices/lab_pin.sym} 1540 800 0 1 {name=l29_g sig_type=std_logic lab=WIDE_B}
 C {devices/lab_pin.sym} 1580 830 0 0 {name=l29_s sig_type=std_logic lab=WIDE_G}
 C {devices/lab_pin.sym} 1580 800 0 0 {name=l29_b sig_type=std_logic lab=VDD}
 T {L 0.2 for leakage at ff 105 C, W for balanced edges} 1600 840 0 0 0.2 0.2 {}
-T {MRST and MREFP sit in one n-well tied to VRH, so their on resistance does not move with VDD.} 200 1050 0 0 0.3 0.3 {}
-T {Node wire load estimated near 5 fF and not drawn. The range MIM is resized from the extracted node capacitance.} 200 1100 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 1000 0 0 {name=MRSTD L=0.2 W=2.25 nf=1 mult=1 ad=0.6525 as=0.6525 pd=5.08 ps=5.08 nrd=0.1289 nrs=0.1289 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 970 0 0 {name=l30_t sig_type=std_logic lab=PD}
+C {devices/lab_pin.sym} 180 1000 0 1 {name=l30_g sig_type=std_logic lab=RSTH_D}
+C {devices/lab_pin.sym} 220 1030 0 0 {name=l30_s sig_type=std_logic lab=PD}
+C {devices/lab_pin.sym} 220 1000 0 0 {name=l30_b sig_type=std_logic lab=VRH}
+T {half-size dummy, takes back the release charge of MRST} 240 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 540 1000 0 0 {name=MN9 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 560 970 0 0 {name=l31_t sig_type=std_logic lab=RSTH_D}
+C {devices/lab_pin.sym} 520 1000 0 1 {name=l31_g sig_type=std_logic lab=RSTH_G}
+C {devices/lab_pin.sym} 560 1030 0 0 {name=l31_s sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 560 1000 0 0 {name=l31_b sig_type=std_logic lab=VSS}
+T {min size, dummy edge after MRST opens} 580 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 880 1000 0 0 {name=MP9 L=0.2 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 900 970 0 0 {name=l32_t sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 860 1000 0 1 {name=l32_g sig_type=std_logic lab=RSTH_G}
+C {devices/lab_pin.sym} 900 1030 0 0 {name=l32_s sig_type=std_logic lab=RSTH_D}
+C {devices/lab_pin.sym} 900 1000 0 0 {name=l32_b sig_type=std_logic lab=VDD}
+T {L 0.2 for leakage at ff 105 C} 920 1040 0 0 0.2 0.2 {}
+T {MRST and MREFP sit in one n-well tied to VRH, so their on resistance does not move with VDD.} 200 1150 0 0 0.3 0.3 {}
+T {Node wire load estimated near 5 fF and not drawn. The range MIM is resized from the extracted node capacitance.} 200 1200 0 0 0.3 0.3 {}

@@ -18,6 +18,14 @@ test frame-known "frame prints the worst lane and its error" -body {
     lassign [run frame [file join $cases frame_known.dat]] status output
     list $status [regexp -line {^error_pct = 1$} $output] [regexp -line {^worst_lane = 1$} $output]
 } -result {0 1 1}
+test frame-zero "a lane without light prints its output as the zero-input figure" -body {
+    lassign [run frame [file join $cases frame_zero_lane.dat]] status output
+    list $status [regexp -line {^zero_out_pct = 0.3$} $output]
+} -result {0 1}
+test frame-lit "a frame with every lane lit prints no zero-input figure" -body {
+    lassign [run frame [file join $cases frame_known.dat]] status output
+    list $status [regexp -line {^zero_out_pct} $output]
+} -result {0 0}
 test frame-missing "a frame without every lane fails" -body {
     lindex [run frame [file join $cases frame_missing_lane.dat]] 0
 } -result 1
@@ -29,15 +37,29 @@ test unknown-bench "an unknown bench fails" -body {
 } -result 1
 
 test settling-first "the worse order is taken when it comes first" -body {
-    set path [write_samples settling_a.dat "full_scale 0.5\norder1_end 0.4760\norder1_final 0.4750\norder2_end 0.0252\norder2_final 0.0250\n"]
+    set path [write_samples settling_a.dat "full_scale 0.5\nlate_after 2e-6\nlast_after 5e-6\norder1_end 0.4760\norder1_late 0.4730\norder1_last 0.4700\norder2_end 0.0252\norder2_late 0.0250\norder2_last 0.0250\n"]
     lassign [run settling $path] status output
     list $status [regexp -line {^error_pct = 0.2$} $output]
 } -result {0 1}
 test settling-second "the worse order is taken when it comes second" -body {
-    set path [write_samples settling_b.dat "full_scale 0.5\norder1_end 0.0252\norder1_final 0.0250\norder2_end 0.4760\norder2_final 0.4750\n"]
+    set path [write_samples settling_b.dat "full_scale 0.5\nlate_after 2e-6\nlast_after 5e-6\norder1_end 0.0252\norder1_late 0.0250\norder1_last 0.0250\norder2_end 0.4760\norder2_late 0.4730\norder2_last 0.4700\n"]
     lassign [run settling $path] status output
     list $status [regexp -line {^error_pct = 0.2$} $output]
 } -result {0 1}
+
+test settling-droop "droop is the slope of the later readings over full scale" -body {
+    set path [write_samples settling_c.dat "full_scale 0.5\nlate_after 2e-6\nlast_after 5e-6\norder1_end 0.4760\norder1_late 0.4730\norder1_last 0.4700\norder2_end 0.0252\norder2_late 0.0250\norder2_last 0.0250\n"]
+    lassign [run settling $path] status output
+    list $status [regexp -line {^droop_pct_per_us = 0.2$} $output]
+} -result {0 1}
+test settling-missing "settling without the late reading fails" -body {
+    set path [write_samples settling_d.dat "full_scale 0.5\nlate_after 2e-6\nlast_after 5e-6\norder1_end 0.4760\norder1_last 0.4700\norder2_end 0.0252\norder2_late 0.0250\norder2_last 0.0250\n"]
+    lindex [run settling $path] 0
+} -result 1
+test settling-order "readings out of order fail" -body {
+    set path [write_samples settling_e.dat "full_scale 0.5\nlate_after 5e-6\nlast_after 2e-6\norder1_end 0.4760\norder1_late 0.4730\norder1_last 0.4700\norder2_end 0.0252\norder2_late 0.0250\norder2_last 0.0250\n"]
+    lindex [run settling $path] 0
+} -result 1
 
 test linearity-levels "linearity with seven levels fails" -body {
     set text ""
