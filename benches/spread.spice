@@ -1,6 +1,7 @@
 KARIS spread: four lanes at 80%, a frame with triple sampling and a frame with offset subtraction alone
 
-.param wide=0
+.param wide=0 offset_only=1
+.csparam offset_only={offset_only}
 .param full_scale_photo={wide ? 1.207u : 0.30u}
 .param photo={0.8*full_scale_photo}
 
@@ -17,14 +18,22 @@ vmode mode 0 pwl(0 0 31.65u 0 31.66u {vdd})
 
 .control
 save i(vout_meter) i(vfs_meter)
-tran 5n 48.2u
+
+* Without the offset-only frame the run stops after the frame in mode 0.
+if offset_only
+  tran 5n 48.2u
+  let slots = 12
+else
+  tran 5n 32.2u
+  let slots = 8
+end
 
 * the first frame warms the channel up; slots 4 to 7 run in mode 0 and 8 to 11 in mode 1
 let start = 150.5n
 let cycle = 50n
 echo "" > spread.dat
 let slot = 4
-while slot < 12
+while slot < slots
   let index = slot % 4
   let mode = floor(slot/4) - 1
   let at_out = start + (slot + 1)*80*cycle - 2n

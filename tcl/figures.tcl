@@ -43,13 +43,18 @@ proc linearity_figures {samples} {
 }
 
 proc spread_figures {samples} {
-    foreach mode {0 1} figure {lane_dev_pct offset_only_dev_pct} difference {lane_max_diff_pct offset_only_max_diff_pct} {
+    set figures {0 {lane_dev_pct lane_max_diff_pct}}
+    if {[dict exists $samples mode1_lane0_out]} {
+        lappend figures 1 {offset_only_dev_pct offset_only_max_diff_pct}
+    }
+    foreach {mode names} $figures {
         set ratios {}
         foreach lane $::lanes {
             lassign [require $samples mode${mode}_lane${lane}_out mode${mode}_lane${lane}_full_scale] out full_scale
             lappend ratios [share $out $full_scale "lane $lane in mode $mode"]
         }
-        print $figure [lane_deviation $ratios 1]
+        lassign $names deviation difference
+        print $deviation [lane_deviation $ratios 1]
         print $difference [max_difference $ratios]
     }
 }

@@ -103,5 +103,21 @@ test spread-known "lane 1 one percent high in mode 0, level in mode 1" -body {
     lassign [run spread [write_samples spread_known.dat $text]] status output
     list $status [regexp -line {^lane_dev_pct = 1.1547} $output] [regexp -line {^offset_only_dev_pct = 0$} $output] [regexp -line {^lane_max_diff_pct = 2$} $output]
 } -result {0 1 1 1}
+test spread-mode0 "a run without the offset-only frame prints the mode 0 figures alone" -body {
+    set text ""
+    foreach lane {0 1 2 3} mode0 {8e-06 8.1e-06 8e-06 7.9e-06} {
+        append text "mode0_lane${lane}_out $mode0\nmode0_lane${lane}_full_scale 1e-05\n"
+    }
+    lassign [run spread [write_samples spread_mode0.dat $text]] status output
+    list $status [regexp -line {^lane_max_diff_pct = 2$} $output] [regexp -line {^offset_only} $output]
+} -result {0 1 0}
+test spread-mode1-partial "an offset-only frame missing a lane fails" -body {
+    set text ""
+    foreach lane {0 1 2 3} {
+        append text "mode0_lane${lane}_out 8e-06\nmode0_lane${lane}_full_scale 1e-05\n"
+    }
+    append text "mode1_lane0_out 8e-06\nmode1_lane0_full_scale 1e-05\n"
+    lindex [run spread [write_samples spread_partial.dat $text]] 0
+} -result 1
 
 cleanupTests
