@@ -31,7 +31,7 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc
 # Each script draws one cell with the kit's device generators and writes its GDS in build/layout.
 layout: $(LAYOUTS)
 
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) < /dev/null > $*.log 2>&1 || { cat $*.log; exit 1; }
 	@test -f $@ || { cat build/layout/$*.log; echo "magic wrote no $@"; exit 1; }

@@ -66,22 +66,22 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 880 200 0 0 {name=CBASE model=cap_mim_m3_1 W=2
 C {devices/lab_pin.sym} 880 170 0 0 {name=l9_t sig_type=std_logic lab=PD}
 C {devices/lab_pin.sym} 880 230 0 0 {name=l9_b sig_type=std_logic lab=VSS}
 T {0.90 pF base, dominates the node} 920 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1220 200 0 0 {name=CRANGE1 model=cap_mim_m3_1 W=20.32 L=20.32 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1220 200 0 0 {name=CRANGE1 model=cap_mim_m3_1 W=20.38 L=20.38 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 170 0 0 {name=l10_t sig_type=std_logic lab=RANGE}
 C {devices/lab_pin.sym} 1220 230 0 0 {name=l10_b sig_type=std_logic lab=VSS}
-T {quarter of 3.33 pF, wide to narrow 4.0 at tt} 1260 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 200 0 0 {name=CRANGE2 model=cap_mim_m3_1 W=20.32 L=20.32 MF=1 spiceprefix=X}
+T {quarter of the range charge, ratio 4.0 at tt on the extraction} 1260 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 200 0 0 {name=CRANGE2 model=cap_mim_m3_1 W=20.38 L=20.38 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1560 170 0 0 {name=l11_t sig_type=std_logic lab=RANGE}
 C {devices/lab_pin.sym} 1560 230 0 0 {name=l11_b sig_type=std_logic lab=VSS}
-T {quarter of 3.33 pF, wide to narrow 4.0 at tt} 1600 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 200 0 0 {name=CRANGE3 model=cap_mim_m3_1 W=20.32 L=20.32 MF=1 spiceprefix=X}
+T {quarter of the range charge, ratio 4.0 at tt on the extraction} 1600 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 200 0 0 {name=CRANGE3 model=cap_mim_m3_1 W=20.38 L=20.38 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1900 170 0 0 {name=l12_t sig_type=std_logic lab=RANGE}
 C {devices/lab_pin.sym} 1900 230 0 0 {name=l12_b sig_type=std_logic lab=VSS}
-T {quarter of 3.33 pF, wide to narrow 4.0 at tt} 1940 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 400 0 0 {name=CRANGE4 model=cap_mim_m3_1 W=20.32 L=20.32 MF=1 spiceprefix=X}
+T {quarter of the range charge, ratio 4.0 at tt on the extraction} 1940 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 400 0 0 {name=CRANGE4 model=cap_mim_m3_1 W=20.38 L=20.38 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 200 370 0 0 {name=l13_t sig_type=std_logic lab=RANGE}
 C {devices/lab_pin.sym} 200 430 0 0 {name=l13_b sig_type=std_logic lab=VSS}
-T {quarter of 3.33 pF, wide to narrow 4.0 at tt} 240 440 0 0 0.2 0.2 {}
+T {quarter of the range charge, ratio 4.0 at tt on the extraction} 240 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 540 400 0 0 {name=MN1 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 560 370 0 0 {name=l14_t sig_type=std_logic lab=RSTH_B}
 C {devices/lab_pin.sym} 520 400 0 1 {name=l14_g sig_type=std_logic lab=RSTH_N}
@@ -197,4 +197,4 @@ C {devices/lab_pin.sym} 900 1030 0 0 {name=l32_s sig_type=std_logic lab=RSTH_D}
 C {devices/lab_pin.sym} 900 1000 0 0 {name=l32_b sig_type=std_logic lab=VDD}
 T {L 0.2 for leakage at ff 105 C} 920 1040 0 0 0.2 0.2 {}
 T {MRST and MREFP sit in one n-well tied to VRH, so their on resistance does not move with VDD.} 200 1150 0 0 0.3 0.3 {}
-T {Node wire load estimated near 5 fF and not drawn. The range MIM is resized from the extracted node capacitance.} 200 1200 0 0 0.3 0.3 {}
+T {The range MIMs are sized so that the drawn lane, extracted, gives a ratio of 4.0 at tt.} 200 1200 0 0 0.3 0.3 {}
