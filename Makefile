@@ -31,9 +31,12 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc
 # Each script draws one cell with the kit's device generators and writes its GDS in build/layout.
 layout: $(LAYOUTS)
 
+# Magic exits 0 after an error in the script, so the log is read for one.
 build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@mkdir -p build/layout
+	rm -f $@
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) < /dev/null > $*.log 2>&1 || { cat $*.log; exit 1; }
+	@! grep -E '^Error|Error parsing' build/layout/$*.log || { rm -f $@; exit 1; }
 	@test -f $@ || { cat build/layout/$*.log; echo "magic wrote no $@"; exit 1; }
 
 # SEQUENCER FOR D_COSIM

@@ -88,12 +88,14 @@ proc ntap {x1 x2 y} {
 
 # DEVICES
 
-# Places a kit device with its left edge at x and its centre on y, and keeps its geometry.
-proc place {name device x y params} {
+# Places a kit device with its left edge at x and its centre on y, turned a quarter
+# clockwise if asked, and keeps its geometry.
+proc place {name device x y params {turn 0}} {
     global dev
     box [grid $x] [grid $y] [grid $x] [grid $y]
     magic::gencell sky130::$device $name {*}$params
     select cell $name
+    if {$turn} {clockwise 90}
     lassign [select bbox] x1 y1 x2 y2
     set dx [expr {$x - $x1}]
     set dy [expr {$y - ($y1 + $y2) / 2.0}]
@@ -154,6 +156,7 @@ proc gate_strap {name side x y} {
     hbar metal1 [expr {min($first - 0.07, $x - 0.2)}] [expr {max($last + 0.07, $x + 0.2)}] $pad 0.23
     vbar metal1 $x $pad $y 0.32
     via1 $x $y
+    return $x
 }
 
 # PORTS
