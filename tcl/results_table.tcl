@@ -1,0 +1,124 @@
+#!/usr/bin/env tclsh
+# Usage: results_table.tcl RUN_FOLDER ... Prints the README's results table from the
+# spec/values.csv and report.json of sign-off runs, one column per corner, each cell giving
+# every run's value with the view it was simulated on. The last run's report gives the status.
+
+package require csv
+package require json
+
+set corners {tt ss_cold ff_hot}
+
+proc read_file {path} {
+    if {![file readable $path]} {
+        error "no file $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Values of one run: a dict of row key, then corner, to "value unit". A row run with
+# parameters gets them in its key, as "spread wide=1".
+proc read_values {folder} {
+    set lines [split [string trim [read_file [file join $folder spec values.csv]]] \n]
+    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
+        error "$folder: values.csv does not start with its header"
+    }
+    set values [dict create]
+    foreach line [lrange $lines 1 end] {
+        set fields [csv::split $line]
+        if {[llength $fields] != 5} {
+            error "$folder: unreadable line '$line'"
+        }
+        lassign $fields row where value unit netlist
+        if {![string is double -strict $value]} {
+            error "$folder: row $row at '$where' has no number ('$value')"
+        }
+        set where [lindex [split $where ,] 0]
+        set corner [lindex $where 0]
+        set key [string trim "$row [lrange $where 1 end]"]
+        set view [expr {$netlist eq "schematic" ? "sch" : "ext"}]
+        dict set values $key $corner [list $value $view]
+    }
+    return $values
+}
+
+# Status and limit of each row, from the run's report. Stretch rows stand in its notes.
+proc read_report {folder} {
+    set report [json::json2dict [read_file [file join $folder report.json]]]
+    if {![dict exists $report checks spec items]} {
+        error "$folder: report.json has no spec items"
+    }
+    set rows [dict create]
+    foreach item [dict get $report checks spec items] {
+        set limit ""
+        regexp {\(((?:at least|at most|no limit)[^)]*)\)} [dict get $item text] -> limit
+        dict set rows [dict get $item name] [list [dict get $item status] $limit]
+    }
+    if {[dict exists $report checks spec notes]} {
+        foreach note [dict get $report checks spec notes] {
+            if {[regexp {^stretch row (\S+), (\S+)[^(]*\(([^)]*)\)} $note -> name verdict limit]} {
+                dict set rows $name [list "stretch, $verdict" $limit]
+            }
+        }
+    }
+    return $rows
+}
+
+proc number {value} {
+    set magnitude [expr {abs($value)}]
+    if {$magnitude != 0 && ($magnitude < 0.01 || $magnitude >= 1e4)} {
+        return [format %.3g $value]
+    }
+    return [format %.4g $value]
+}
+
+proc table {folders} {
+    set runs {}
+    foreach folder $folders {
+        lappend runs [read_values $folder]
+        set report [read_report $folder]
+    }
+    set keys {}
+    foreach values $runs {
+        foreach key [dict keys $values] {
+            if {$key ni $keys} {lappend keys $key}
+        }
+    }
+    set lines [list "| Row | Limit | [join $::corners { | }] | Status |" "|---|---|[string repeat ---| [llength $::corners]]---|"]
+    foreach key $keys {
+        set row [lindex $key 0]
+        if {![dict exists $report $row]} {
+            error "row $row is not in the last run's report"
+        }
+        lassign [dict get $report $row] status limit
+        set cells {}
+        foreach corner $::corners {
+            set parts {}
+            foreach values $runs {
+                if {[dict exists $values $key $corner]} {
+                    lassign [dict get $values $key $corner] value view
+                    lappend parts "[number $value] $view"
+                }
+            }
+            lappend cells [join $parts " / "]
+        }
+        lappend lines "| $key | $limit | [join $cells { | }] | $status |"
+    }
+    return [join $lines \n]
+}
+
+proc main {argv} {
+    if {[llength $argv] == 0} {
+        error "give one or more sign-off run folders"
+    }
+    puts [table $argv]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {main $argv} message]} {
+        puts stderr "results_table: $message"
+        exit 1
+    }
+}
