@@ -7,10 +7,11 @@ IREF 0 iref 10u
 RREF iref 0 1meg
 
 * BIAS AND CONVEYOR
-xbias vddb 0 iref vy unit fs ibc ibm ibd karis_bias
+xbias vddb 0 iref vrh vy unit fs ibc ibm ibd karis_bias
 xdut vddc 0 x vy z ibc x d d karis_conveyor
 VLINE x line 0
 VUNIT unit 0 0.6
+VFS fs 0 0.6
 VIBM ibm 0 0.8
 VIBD ibd 0 0.8
 VZ z 0 {vz}
@@ -33,6 +34,12 @@ XWIRE line 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1 m=1
 * senses the line current between the conveyor and the lanes.
 BSERVO pd 0 V = max(0, min(2.2, 1.2 + 1e6*({il} - i(vline))))
 
+* WORKING POINT
+* Taken from a tt operating point with 200 uA on the line.
+.nodeset v(iref)=0.50 v(xbias.pg)=0.67 v(xbias.pc)=0.44 v(xbias.pb)=0.67 v(xbias.pr)=1.56 v(vy)=0.54
+.nodeset v(xdut.bn)=0.58 v(ibc)=0.99 v(xdut.pt)=1.13 v(xdut.tp)=1.20 v(xdut.c6)=0.46 v(xdut.c7)=0.46
+.nodeset v(xdut.a1)=1.24 v(xdut.gc)=1.13 v(x)=0.54 v(xdut.t2)=0.31 v(xdut.a2)=1.15 v(xdut.gp)=1.06 v(d)=0.99
+
 .param il=286u vz=0.5
 
 .control
@@ -41,6 +48,7 @@ set xmove = 0
 set gc_rail = 10000
 set gp_rail = 10000
 set il_miss = 0
+set op_fail = 0
 
 * LINE SWEEP AT BOTH Z LEVELS
 foreach vz 0.5 1.1
@@ -51,8 +59,24 @@ foreach vz 0.5 1.1
     alterparam il = $il
     reset
     op
+
+* OPERATING POINT CHECK
+* A false operating point shows as a line current off its target, X away from VY or a
+* starved UNIT, and must never give figures.
     let target = $il
     let miss = abs(i(vline) - target) / 300e-6
+    let unit_error = abs(i(vunit) - 10e-6) / 10e-6
+    let x_off = abs(v(x) - v(vy)) / v(vy)
+    if miss > 0.1
+      set op_fail = 1
+    end
+    if unit_error > 0.1
+      set op_fail = 1
+    end
+    if x_off > 0.1
+      set op_fail = 1
+    end
+
     let xerr = 1000 * (v(x) - v(vy))
     let gc = v(xdut.gc)
     let gp = v(xdut.gp)
@@ -86,8 +110,10 @@ foreach vz 0.5 1.1
     if target = 0
       let idd = -1e6 * i(vddc)
       let iddb = -1e6 * i(vddb)
+      let vy_now = v(vy)
       set idd_conveyor = $&idd
       set idd_bias = $&iddb
+      set vy_level = $&vy_now
     end
     if target = 286e-6
       let conveyor_m1 = 1000 * (abs(@m.xdut.xm1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xm1.msky130_fd_pr__nfet_01v8[vdsat]))
@@ -103,6 +129,13 @@ foreach vz 0.5 1.1
       else
         let worst = min(conveyor_m2, $conveyor_m2_a)
         set conveyor_m2 = $&worst
+      end
+      let conveyor_m28 = 1000 * (abs(@m.xdut.xm28.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xm28.msky130_fd_pr__nfet_01v8[vdsat]))
+      if $vz = 0.5
+        set conveyor_m28_a = $&conveyor_m28
+      else
+        let worst = min(conveyor_m28, $conveyor_m28_a)
+        set conveyor_m28 = $&worst
       end
       let conveyor_m3 = 1000 * (abs(@m.xdut.xm3.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xm3.msky130_fd_pr__nfet_01v8[vdsat]))
       if $vz = 0.5
@@ -125,19 +158,40 @@ foreach vz 0.5 1.1
         let worst = min(conveyor_m5, $conveyor_m5_a)
         set conveyor_m5 = $&worst
       end
-      let conveyor_m6 = 1000 * (abs(@m.xdut.xm6.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xm6.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
+      let conveyor_m31 = 1000 * (abs(@m.xdut.xm31.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xm31.msky130_fd_pr__nfet_01v8[vdsat]))
+      if $vz = 0.5
+        set conveyor_m31_a = $&conveyor_m31
+      else
+        let worst = min(conveyor_m31, $conveyor_m31_a)
+        set conveyor_m31 = $&worst
+      end
+      let conveyor_m6 = 1000 * (abs(@m.xdut.xm6.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xm6.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
       if $vz = 0.5
         set conveyor_m6_a = $&conveyor_m6
       else
         let worst = min(conveyor_m6, $conveyor_m6_a)
         set conveyor_m6 = $&worst
       end
-      let conveyor_m7 = 1000 * (abs(@m.xdut.xm7.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xm7.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
+      let conveyor_m7 = 1000 * (abs(@m.xdut.xm7.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xm7.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
       if $vz = 0.5
         set conveyor_m7_a = $&conveyor_m7
       else
         let worst = min(conveyor_m7, $conveyor_m7_a)
         set conveyor_m7 = $&worst
+      end
+      let conveyor_m29 = 1000 * (abs(@m.xdut.xm29.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xm29.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+      if $vz = 0.5
+        set conveyor_m29_a = $&conveyor_m29
+      else
+        let worst = min(conveyor_m29, $conveyor_m29_a)
+        set conveyor_m29 = $&worst
+      end
+      let conveyor_m30 = 1000 * (abs(@m.xdut.xm30.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xm30.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+      if $vz = 0.5
+        set conveyor_m30_a = $&conveyor_m30
+      else
+        let worst = min(conveyor_m30, $conveyor_m30_a)
+        set conveyor_m30 = $&worst
       end
       let conveyor_m8 = 1000 * (abs(@m.xdut.xm8.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xm8.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
       if $vz = 0.5
@@ -321,19 +375,12 @@ foreach vz 0.5 1.1
         let worst = min(bias_m6, $bias_m6_a)
         set bias_m6 = $&worst
       end
-      let bias_m7 = 1000 * (abs(@m.xbias.xm7.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xbias.xm7.msky130_fd_pr__pfet_01v8[vdsat]))
+      let bias_m7 = 1000 * (abs(@m.xbias.xm7.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xbias.xm7.msky130_fd_pr__nfet_01v8[vdsat]))
       if $vz = 0.5
         set bias_m7_a = $&bias_m7
       else
         let worst = min(bias_m7, $bias_m7_a)
         set bias_m7 = $&worst
-      end
-      let bias_m8 = 1000 * (abs(@m.xbias.xm8.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xbias.xm8.msky130_fd_pr__pfet_01v8[vdsat]))
-      if $vz = 0.5
-        set bias_m8_a = $&bias_m8
-      else
-        let worst = min(bias_m8, $bias_m8_a)
-        set bias_m8 = $&worst
       end
       let bias_m9 = 1000 * (abs(@m.xbias.xm9.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xbias.xm9.msky130_fd_pr__pfet_01v8[vdsat]))
       if $vz = 0.5
@@ -391,6 +438,20 @@ foreach vz 0.5 1.1
         let worst = min(bias_m16, $bias_m16_a)
         set bias_m16 = $&worst
       end
+      let bias_m17 = 1000 * (abs(@m.xbias.xm17.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xbias.xm17.msky130_fd_pr__pfet_01v8[vdsat]))
+      if $vz = 0.5
+        set bias_m17_a = $&bias_m17
+      else
+        let worst = min(bias_m17, $bias_m17_a)
+        set bias_m17 = $&worst
+      end
+      let bias_m18 = 1000 * (abs(@m.xbias.xm18.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xbias.xm18.msky130_fd_pr__pfet_01v8[vdsat]))
+      if $vz = 0.5
+        set bias_m18_a = $&bias_m18
+      else
+        let worst = min(bias_m18, $bias_m18_a)
+        set bias_m18 = $&worst
+      end
     end
     destroy all
   end
@@ -399,13 +460,23 @@ foreach vz 0.5 1.1
   set xmove = $&worst
 end
 
+if $op_fail = 1
+  echo "operating point check failed: line current, X or UNIT off the working point"
+  quit 1
+end
+
 * FIGURES
+* M8 of the bias is the replica's MOS load and works in triode by design, so it is not a
+* headroom device.
 set margin_min = 10000
 echo "conveyor_m1_mv = $conveyor_m1"
 let worst = min($conveyor_m1, $margin_min)
 set margin_min = $&worst
 echo "conveyor_m2_mv = $conveyor_m2"
 let worst = min($conveyor_m2, $margin_min)
+set margin_min = $&worst
+echo "conveyor_m28_mv = $conveyor_m28"
+let worst = min($conveyor_m28, $margin_min)
 set margin_min = $&worst
 echo "conveyor_m3_mv = $conveyor_m3"
 let worst = min($conveyor_m3, $margin_min)
@@ -416,11 +487,20 @@ set margin_min = $&worst
 echo "conveyor_m5_mv = $conveyor_m5"
 let worst = min($conveyor_m5, $margin_min)
 set margin_min = $&worst
+echo "conveyor_m31_mv = $conveyor_m31"
+let worst = min($conveyor_m31, $margin_min)
+set margin_min = $&worst
 echo "conveyor_m6_mv = $conveyor_m6"
 let worst = min($conveyor_m6, $margin_min)
 set margin_min = $&worst
 echo "conveyor_m7_mv = $conveyor_m7"
 let worst = min($conveyor_m7, $margin_min)
+set margin_min = $&worst
+echo "conveyor_m29_mv = $conveyor_m29"
+let worst = min($conveyor_m29, $margin_min)
+set margin_min = $&worst
+echo "conveyor_m30_mv = $conveyor_m30"
+let worst = min($conveyor_m30, $margin_min)
 set margin_min = $&worst
 echo "conveyor_m8_mv = $conveyor_m8"
 let worst = min($conveyor_m8, $margin_min)
@@ -503,9 +583,6 @@ set margin_min = $&worst
 echo "bias_m7_mv = $bias_m7"
 let worst = min($bias_m7, $margin_min)
 set margin_min = $&worst
-echo "bias_m8_mv = $bias_m8"
-let worst = min($bias_m8, $margin_min)
-set margin_min = $&worst
 echo "bias_m9_mv = $bias_m9"
 let worst = min($bias_m9, $margin_min)
 set margin_min = $&worst
@@ -530,6 +607,12 @@ set margin_min = $&worst
 echo "bias_m16_mv = $bias_m16"
 let worst = min($bias_m16, $margin_min)
 set margin_min = $&worst
+echo "bias_m17_mv = $bias_m17"
+let worst = min($bias_m17, $margin_min)
+set margin_min = $&worst
+echo "bias_m18_mv = $bias_m18"
+let worst = min($bias_m18, $margin_min)
+set margin_min = $&worst
 echo "margin_min_mv = $margin_min"
 echo "x_error_mv = $xerr_worst"
 echo "x_move_mv = $xmove"
@@ -539,6 +622,7 @@ echo "z_error_z05_pct = $zerr_low"
 echo "z_error_z11_pct = $zerr_high"
 echo "idd_conveyor_ua = $idd_conveyor"
 echo "idd_bias_ua = $idd_bias"
+echo "vy_v = $vy_level"
 echo "line_current_miss = $il_miss"
 .endc
 .end

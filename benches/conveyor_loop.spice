@@ -7,10 +7,11 @@ IREF 0 iref 10u
 RREF iref 0 1meg
 
 * BIAS AND CONVEYOR
-xbias vddb 0 iref vy unit fs ibc ibm ibd karis_bias
+xbias vddb 0 iref vrh vy unit fs ibc ibm ibd karis_bias
 xdut vddc 0 x vy z ibc xs d ds karis_conveyor
 VLINE x line 0
 VUNIT unit 0 0.6
+VFS fs 0 0.6
 VIBM ibm 0 0.8
 VIBD ibd 0 0.8
 VZ z 0 0.8
@@ -45,6 +46,12 @@ BSERVO pds 0 V = max(0, min(2.2, 1.2 + 1e6*({il} - i(vline))))
 RSERVO pds pd 1
 CSERVO pd 0 1
 
+* WORKING POINT
+* Taken from a tt operating point with 200 uA on the line.
+.nodeset v(iref)=0.50 v(xbias.pg)=0.67 v(xbias.pc)=0.44 v(xbias.pb)=0.67 v(xbias.pr)=1.56 v(vy)=0.54
+.nodeset v(xdut.bn)=0.58 v(ibc)=0.99 v(xdut.pt)=1.13 v(xdut.tp)=1.20 v(xdut.c6)=0.46 v(xdut.c7)=0.46
+.nodeset v(xdut.a1)=1.24 v(xdut.gc)=1.13 v(x)=0.54 v(xdut.t2)=0.31 v(xdut.a2)=1.15 v(xdut.gp)=1.06 v(d)=0.99
+
 .param il=100u xloop=1 tvolt=1
 
 .control
@@ -61,6 +68,28 @@ foreach loop 1 0
     alterparam il = $il
     alterparam tvolt = 1
     reset
+
+* OPERATING POINT CHECK
+* The AC runs linearize about this point, so a false one (line current off its target, X
+* away from VY or a starved UNIT) stops the bench before any figure.
+    op
+    let miss = abs(i(vline) - $il) / 300e-6
+    let unit_error = abs(i(vunit) - 10e-6) / 10e-6
+    let x_off = abs(v(x) - v(vy)) / v(vy)
+    if miss > 0.1
+      echo "operating point check failed at $il: line current $&i(vline)"
+      quit 1
+    end
+    if unit_error > 0.1
+      echo "operating point check failed at $il: UNIT $&i(vunit)"
+      quit 1
+    end
+    if x_off > 0.1
+      echo "operating point check failed at $il: X $&v(x), VY $&v(vy)"
+      quit 1
+    end
+    destroy all
+
     ac dec 40 10k 3G
     if $loop = 1
       let tv = -v(xm) / v(xs)

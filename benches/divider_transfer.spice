@@ -7,7 +7,7 @@ vdd vdd 0 {vdd}
 vsrc src 0 {vdd}
 iref src iref 10u
 rref src iref 100meg
-xbias src 0 iref vy unit fs ibc ibm ibd karis_bias
+xbias src 0 iref src vy unit fs ibc ibm ibd karis_bias
 vibc ibc 0 0.6
 vibm ibm 0 0.6
 
@@ -24,7 +24,29 @@ vsense out load 0
 xrload load 0 0 sky130_fd_pr__res_high_po W=1 L=150 mult=1
 xcload load 0 sky130_fd_pr__cap_mim_m3_1 W=22.6 L=22.6 MF=1
 
-xdut vdd 0 num den unit out ibd karis_divider
+* The UNIT meter gives the current that MUNIT carries at DC, in either view.
+vunit unit unit_dut 0
+xdut vdd 0 num den unit_dut out ibd karis_divider
+
+* HEADROOM REPLICAS
+* Kit copies of the loop and cascode devices take the terminal voltages of the DUT's
+* through unity VCVSs, so their V_DSAT can be read on an extraction too.
+ed_unit d_unit 0 xdut.xu 0 1
+eg_unit g_unit 0 den 0 1
+es_unit s_unit 0 xdut.s 0 1
+xrep_unit d_unit g_unit s_unit 0 sky130_fd_pr__nfet_01v8 L=0.5 W=200 nf=10 ad=29 as=34.8 pd=202.9 ps=243.48 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=1
+ed_out d_out 0 xdut.xo 0 1
+eg_out g_out 0 num 0 1
+es_out s_out 0 xdut.s 0 1
+xrep_out d_out g_out s_out 0 sky130_fd_pr__nfet_01v8 L=0.5 W=200 nf=10 ad=29 as=34.8 pd=202.9 ps=243.48 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=1
+ed_cu d_cu 0 unit 0 1
+eg_cu g_cu 0 ibd 0 1
+es_cu s_cu 0 xdut.xu 0 1
+xrep_cu d_cu g_cu s_cu 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=1
+ed_co d_co 0 xdut.o 0 1
+eg_co g_co 0 ibd 0 1
+es_co s_co 0 xdut.xo 0 1
+xrep_co d_co g_co s_co 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=1
 
 * SETTLING COPIES
 * Before the output phase the memories keep 1 uA in each input; at 1 us the stored
@@ -32,7 +54,7 @@ xdut vdd 0 num den unit out ibd karis_divider
 vdd2 vdd2 0 {vdd}
 iref2 vdd2 iref2 10u
 rref2 vdd2 iref2 100meg
-xbias2 vdd2 0 iref2 vy2 unit2 fs2 ibc2 ibm2 ibd2 karis_bias
+xbias2 vdd2 0 iref2 vdd2 vy2 unit2 fs2 ibc2 ibm2 ibd2 karis_bias
 vibc2 ibc2 0 0.6
 vibm2 ibm2 0 0.6
 inum2 vdd2 num2 pwl(0 1u 1u 1u 1.002u 0.8u)
@@ -48,7 +70,7 @@ xdut2 vdd2 0 num2 den2 unit2 out2 ibd2 karis_divider
 vdd3 vdd3 0 {vdd}
 iref3 vdd3 iref3 10u
 rref3 vdd3 iref3 100meg
-xbias3 vdd3 0 iref3 vy3 unit3 fs3 ibc3 ibm3 ibd3 karis_bias
+xbias3 vdd3 0 iref3 vdd3 vy3 unit3 fs3 ibc3 ibm3 ibd3 karis_bias
 vibc3 ibc3 0 0.6
 vibm3 ibm3 0 0.6
 inum3 vdd3 num3 pwl(0 0 1u 0 1.002u 0.8u)
@@ -67,7 +89,7 @@ xdut3 vdd3 0 num3 den3 unit3 out3 ibd3 karis_divider
 vdd4 vdd4 0 {vdd}
 iref4 vdd4 iref4 10u
 rref4 vdd4 iref4 100meg
-xbias4 vdd4 0 iref4 vy4 unit4 fs4 ibc4 ibm4 ibd4 karis_bias
+xbias4 vdd4 0 iref4 vdd4 vy4 unit4 fs4 ibc4 ibm4 ibd4 karis_bias
 vibc4 ibc4 0 0.6
 vibm4 ibm4 0 0.6
 vunit4 unit4 0 0.5
@@ -92,7 +114,7 @@ foreach den 8u 16u 18.4u
     let inum_val = $den*$pct/100
     alter inum dc = inum_val
     op
-    let ifs = @m.xdut.xmunit.msky130_fd_pr__nfet_01v8[id]
+    let ifs = i(vunit)
     let err = (i(vsense) - ifs*$pct/100)/ifs*100
     echo "den $den pct $pct err_pct = $&err"
     let worst = max(worst, abs(err))
@@ -100,10 +122,10 @@ foreach den 8u 16u 18.4u
     let ibd_high = max(ibd_high, v(ibd))
 
     * V_DS over V_DSAT of the two stacks, MUNIT and MCU, MOUT and MCO
-    let margin_unit = @m.xdut.xmunit.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmunit.msky130_fd_pr__nfet_01v8[vdsat]
-    let margin_out = @m.xdut.xmout.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmout.msky130_fd_pr__nfet_01v8[vdsat]
-    let margin_cu = @m.xdut.xmcu.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xmcu.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-    let margin_co = @m.xdut.xmco.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xmco.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+    let margin_unit = @m.xrep_unit.msky130_fd_pr__nfet_01v8[vds] - @m.xrep_unit.msky130_fd_pr__nfet_01v8[vdsat]
+    let margin_out = @m.xrep_out.msky130_fd_pr__nfet_01v8[vds] - @m.xrep_out.msky130_fd_pr__nfet_01v8[vdsat]
+    let margin_cu = @m.xrep_cu.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xrep_cu.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+    let margin_co = @m.xrep_co.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xrep_co.msky130_fd_pr__nfet_01v8_lvt[vdsat]
     let headroom = min(min(headroom, margin_unit), min(margin_out, min(margin_cu, margin_co)))
   end
 end
@@ -116,7 +138,7 @@ let idd = -i(vdd)
 let rload = v(out)/i(vsense)
 alter inum dc = 0.8u
 op
-let ifs = @m.xdut.xmunit.msky130_fd_pr__nfet_01v8[id]
+let ifs = i(vunit)
 let err5 = (i(vsense) - ifs*0.05)/ifs*100
 let band = 0.0025*ifs*rload
 let idd_ua = idd*1e6

@@ -6,7 +6,7 @@ IREF 0 iref 10u
 RREF iref 0 1meg
 
 * BIAS AND CONVEYOR
-xbias vdd 0 iref vy unit fs ibc ibm ibd karis_bias
+xbias vdd 0 iref vrh vy unit fs ibc ibm ibd karis_bias
 xdut vdd 0 line vy z ibc line d d karis_conveyor
 
 * BIAS LOADS

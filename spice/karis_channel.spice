@@ -21,7 +21,7 @@ xmemories VDD VSS mem_in num den SA SB SC OUT_EN ibm mem_in memory_cascode memor
 
 * DIVIDER AND BIAS
 xdivider VDD VSS num den unit OUT ibd karis_divider
-xbias VDD VSS IREF vy unit FS ibc ibm ibd karis_bias
+xbias VDD VSS IREF VRH vy unit FS ibc ibm ibd karis_bias
 
 * ESTIMATED WIRE LOADS
 * Estimates for routes not yet drawn, at about 0.2 fF/um with fringe; they go once the

@@ -4,11 +4,13 @@ K {}
 V {}
 S {}
 E {}
-T {VY is 5 uA in a res_high_po, so it follows the resistor corner and the IREF error.} -200 -300 0 0 0.3 0.3 {}
+T {VY is the source of M7, a readout replica with its gate on VRH, so VY follows the readout's threshold.} -200 -330 0 0 0.3 0.3 {}
+T {M8 works in triode on purpose. It draws less when hot and more at ff, which lifts VY with the knee when hot and holds it back at ff.} -200 -300 0 0 0.3 0.3 {}
 T {IREF sits near 0.5 V, and the bench source resistance takes that over 1 MOhm from the reference.} -200 -270 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -200 0 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -200 40 0 0 {name=p2 lab=VSS}
 C {devices/ipin.sym} -200 80 0 0 {name=p3 lab=IREF}
+C {devices/ipin.sym} -200 100 0 0 {name=p10 lab=VRH}
 C {devices/opin.sym} -200 120 0 0 {name=p4 lab=VY}
 C {devices/opin.sym} -200 160 0 0 {name=p5 lab=UNIT}
 C {devices/opin.sym} -200 180 0 0 {name=p9 lab=FS}
@@ -56,18 +58,18 @@ C {devices/lab_pin.sym} 180 260 0 1 {name=l6_G sig_type=std_logic lab=PC}
 C {devices/lab_pin.sym} 220 230 0 0 {name=l6_S sig_type=std_logic lab=PR}
 C {devices/lab_pin.sym} 220 260 0 0 {name=l6_B sig_type=std_logic lab=VDD}
 T {cascode, keeps V_SD of the mirror at 0.25 V} 240 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 540 260 0 0 {name=M7 L=2 W=20 nf=2 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 560 290 0 0 {name=l7_D sig_type=std_logic lab=SVY}
-C {devices/lab_pin.sym} 520 260 0 1 {name=l7_G sig_type=std_logic lab=PG}
-C {devices/lab_pin.sym} 560 230 0 0 {name=l7_S sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 560 260 0 0 {name=l7_B sig_type=std_logic lab=VDD}
-T {2 units, 5 uA} 580 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 880 260 0 0 {name=M8 L=1 W=20 nf=2 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 900 290 0 0 {name=l8_D sig_type=std_logic lab=VY}
-C {devices/lab_pin.sym} 860 260 0 1 {name=l8_G sig_type=std_logic lab=PC}
-C {devices/lab_pin.sym} 900 230 0 0 {name=l8_S sig_type=std_logic lab=SVY}
-C {devices/lab_pin.sym} 900 260 0 0 {name=l8_B sig_type=std_logic lab=VDD}
-T {cascode, keeps V_SD of the mirror at 0.25 V} 920 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 540 260 0 0 {name=M7 L=0.15 W=0.84 nf=2 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 560 230 0 0 {name=l7_D sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 520 260 0 1 {name=l7_G sig_type=std_logic lab=VRH}
+C {devices/lab_pin.sym} 560 290 0 0 {name=l7_S sig_type=std_logic lab=VY}
+C {devices/lab_pin.sym} 560 260 0 0 {name=l7_B sig_type=std_logic lab=VSS}
+T {readout replica, two 0.42 um fingers at L 0.15, about 12 uA each} 580 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 880 260 0 0 {name=M8 L=1.2 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 900 230 0 0 {name=l8_D sig_type=std_logic lab=VY}
+C {devices/lab_pin.sym} 860 260 0 1 {name=l8_G sig_type=std_logic lab=VRH}
+C {devices/lab_pin.sym} 900 290 0 0 {name=l8_S sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 900 260 0 0 {name=l8_B sig_type=std_logic lab=VSS}
+T {triode load, L 1.2 puts VY at 0.46 V ss_cold, 0.54 V tt, 0.63 V ff_hot} 920 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1220 260 0 0 {name=M9 L=2 W=40 nf=4 mult=1 ad=5.8 as=5.8 pd=41.16 ps=41.16 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1240 290 0 0 {name=l9_D sig_type=std_logic lab=SUNIT}
 C {devices/lab_pin.sym} 1200 260 0 1 {name=l9_G sig_type=std_logic lab=PG}
@@ -116,11 +118,6 @@ C {devices/lab_pin.sym} 1540 520 0 1 {name=l16_G sig_type=std_logic lab=PC}
 C {devices/lab_pin.sym} 1580 490 0 0 {name=l16_S sig_type=std_logic lab=SIBD}
 C {devices/lab_pin.sym} 1580 520 0 0 {name=l16_B sig_type=std_logic lab=VDD}
 T {cascode, keeps V_SD of the mirror at 0.25 V} 1600 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1900 520 0 0 {name=R2 W=0.35 L=116 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1900 490 0 0 {name=l17_P sig_type=std_logic lab=VY}
-C {devices/lab_pin.sym} 1900 550 0 0 {name=l17_M sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1880 520 0 1 {name=l17_B sig_type=std_logic lab=VSS}
-T {5 uA gives VY 0.56 V at tt} 1940 560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 780 0 0 {name=C1 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 200 750 0 0 {name=l18_c0 sig_type=std_logic lab=VY}
 C {devices/lab_pin.sym} 200 810 0 0 {name=l18_c1 sig_type=std_logic lab=VSS}

@@ -27,13 +27,13 @@ C {devices/lab_pin.sym} 560 -30 0 0 {name=l1_D sig_type=std_logic lab=BN}
 C {devices/lab_pin.sym} 520 0 0 1 {name=l1_G sig_type=std_logic lab=BN}
 C {devices/lab_pin.sym} 560 30 0 0 {name=l1_S sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 560 0 0 0 {name=l1_B sig_type=std_logic lab=VSS}
-T {IBC diode, 8/0.5 unit per 2 uA, L 0.5 for tail headroom at VY 0.56 V} 580 40 0 0 0.2 0.2 {}
+T {IBC diode, 8/0.5 unit per 2 uA} 580 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 880 0 0 0 {name=M2 L=0.5 W=40 nf=5 mult=1 ad=6.96 as=6.96 pd=49.74 ps=49.74 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 900 -30 0 0 {name=l2_D sig_type=std_logic lab=T1}
+C {devices/lab_pin.sym} 900 -30 0 0 {name=l2_D sig_type=std_logic lab=C6}
 C {devices/lab_pin.sym} 860 0 0 1 {name=l2_G sig_type=std_logic lab=BN}
 C {devices/lab_pin.sym} 900 30 0 0 {name=l2_S sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 900 0 0 0 {name=l2_B sig_type=std_logic lab=VSS}
-T {tail 10 uA, 50 mV above Vdsat at ss_cold with VY 0.56 V} 920 40 0 0 0.2 0.2 {}
+T {fold sink 10 uA, half from the pair, half to M26} 920 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1220 0 0 0 {name=M3 L=0.5 W=40 nf=5 mult=1 ad=6.96 as=6.96 pd=49.74 ps=49.74 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1240 -30 0 0 {name=l3_D sig_type=std_logic lab=T2}
 C {devices/lab_pin.sym} 1200 0 0 1 {name=l3_G sig_type=std_logic lab=BN}
@@ -52,30 +52,30 @@ C {devices/lab_pin.sym} 1880 0 0 1 {name=l5_G sig_type=std_logic lab=BN}
 C {devices/lab_pin.sym} 1920 30 0 0 {name=l5_S sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1920 0 0 0 {name=l5_B sig_type=std_logic lab=VSS}
 T {2.4 uA takes the standing copy out of Z} 1940 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 260 0 0 {name=M6 L=2 W=96 nf=12 mult=1 ad=13.92 as=13.92 pd=99.48 ps=99.48 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 220 230 0 0 {name=l6_D sig_type=std_logic lab=C6}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 260 0 0 {name=M6 L=2 W=48 nf=4 mult=1 ad=6.96 as=6.96 pd=49.16 ps=49.16 nrd=0.0242 nrs=0.0242 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 220 290 0 0 {name=l6_D sig_type=std_logic lab=C6}
 C {devices/lab_pin.sym} 180 260 0 1 {name=l6_G sig_type=std_logic lab=Y}
-C {devices/lab_pin.sym} 220 290 0 0 {name=l6_S sig_type=std_logic lab=T1}
-C {devices/lab_pin.sym} 220 260 0 0 {name=l6_B sig_type=std_logic lab=VSS}
-T {lvt, W 96 lowers V_GS for tail headroom at VY 0.56 V} 240 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 540 260 0 0 {name=M7 L=2 W=96 nf=12 mult=1 ad=13.92 as=13.92 pd=99.48 ps=99.48 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 560 230 0 0 {name=l7_D sig_type=std_logic lab=C7}
+C {devices/lab_pin.sym} 220 230 0 0 {name=l6_S sig_type=std_logic lab=TP}
+C {devices/lab_pin.sym} 220 260 0 0 {name=l6_B sig_type=std_logic lab=VDD}
+T {lvt pmos pair, works with Y from 0.4 V up} 240 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 540 260 0 0 {name=M7 L=2 W=48 nf=4 mult=1 ad=6.96 as=6.96 pd=49.16 ps=49.16 nrd=0.0242 nrs=0.0242 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 560 290 0 0 {name=l7_D sig_type=std_logic lab=C7}
 C {devices/lab_pin.sym} 520 260 0 1 {name=l7_G sig_type=std_logic lab=XS}
-C {devices/lab_pin.sym} 560 290 0 0 {name=l7_S sig_type=std_logic lab=T1}
-C {devices/lab_pin.sym} 560 260 0 0 {name=l7_B sig_type=std_logic lab=VSS}
-T {lvt, W 96 lowers V_GS for tail headroom at VY 0.56 V} 580 300 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 560 230 0 0 {name=l7_S sig_type=std_logic lab=TP}
+C {devices/lab_pin.sym} 560 260 0 0 {name=l7_B sig_type=std_logic lab=VDD}
+T {lvt pmos pair, works with Y from 0.4 V up} 580 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 880 260 0 0 {name=M8 L=4 W=48 nf=2 mult=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 nrd=0.0121 nrs=0.0121 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 900 290 0 0 {name=l8_D sig_type=std_logic lab=A1}
 C {devices/lab_pin.sym} 860 260 0 1 {name=l8_G sig_type=std_logic lab=A1}
 C {devices/lab_pin.sym} 900 230 0 0 {name=l8_S sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 900 260 0 0 {name=l8_B sig_type=std_logic lab=VDD}
-T {lvt load, clears the tail at ss_cold} 920 300 0 0 0.2 0.2 {}
+T {lvt load, leaves M26 room at ss_cold} 920 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1220 260 0 0 {name=M9 L=4 W=48 nf=2 mult=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 nrd=0.0121 nrs=0.0121 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1240 290 0 0 {name=l9_D sig_type=std_logic lab=GC}
 C {devices/lab_pin.sym} 1200 260 0 1 {name=l9_G sig_type=std_logic lab=A1}
 C {devices/lab_pin.sym} 1240 230 0 0 {name=l9_S sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1240 260 0 0 {name=l9_B sig_type=std_logic lab=VDD}
-T {lvt load, clears the tail at ss_cold} 1260 300 0 0 0.2 0.2 {}
+T {lvt load, leaves M27 room at ss_cold} 1260 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1560 260 0 0 {name=R3 W=0.35 L=3 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1560 230 0 0 {name=l10_P sig_type=std_logic lab=GC}
 C {devices/lab_pin.sym} 1560 290 0 0 {name=l10_M sig_type=std_logic lab=GCZ}
@@ -88,7 +88,7 @@ T {shunts the gate at high frequency, keeps M10 source from looking inductive} 1
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 520 0 0 {name=C1 model=cap_mim_m3_1 W=28 L=28 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 200 490 0 0 {name=l12_c0 sig_type=std_logic lab=GCZ}
 C {devices/lab_pin.sym} 200 550 0 0 {name=l12_c1 sig_type=std_logic lab=VSS}
-T {1.6 pF, X loop dominant pole, 63 deg at ff_hot} 240 560 0 0 0.2 0.2 {}
+T {1.6 pF, X loop dominant pole, 70 deg at ff_hot} 240 560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 540 520 0 0 {name=M10 L=0.25 W=120 nf=24 mult=1 ad=17.4 as=17.4 pd=126.96 ps=126.96 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 560 490 0 0 {name=l13_D sig_type=std_logic lab=D}
 C {devices/lab_pin.sym} 520 520 0 1 {name=l13_G sig_type=std_logic lab=GC}
@@ -100,13 +100,13 @@ C {devices/lab_pin.sym} 900 490 0 0 {name=l14_D sig_type=std_logic lab=A1}
 C {devices/lab_pin.sym} 860 520 0 1 {name=l14_G sig_type=std_logic lab=IBC}
 C {devices/lab_pin.sym} 900 550 0 0 {name=l14_S sig_type=std_logic lab=C6}
 C {devices/lab_pin.sym} 900 520 0 0 {name=l14_B sig_type=std_logic lab=VSS}
-T {cascode, equal pair drains against DIBL offset} 920 560 0 0 0.2 0.2 {}
+T {folding cascode, holds both pair drains equal} 920 560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1220 520 0 0 {name=M27 L=0.5 W=20 nf=2 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1240 490 0 0 {name=l15_D sig_type=std_logic lab=GC}
 C {devices/lab_pin.sym} 1200 520 0 1 {name=l15_G sig_type=std_logic lab=IBC}
 C {devices/lab_pin.sym} 1240 550 0 0 {name=l15_S sig_type=std_logic lab=C7}
 C {devices/lab_pin.sym} 1240 520 0 0 {name=l15_B sig_type=std_logic lab=VSS}
-T {cascode, equal pair drains against DIBL offset} 1260 560 0 0 0.2 0.2 {}
+T {folding cascode, holds both pair drains equal} 1260 560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1560 520 0 0 {name=M11 L=1 W=10 nf=2 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1580 490 0 0 {name=l16_D sig_type=std_logic lab=A2}
 C {devices/lab_pin.sym} 1540 520 0 1 {name=l16_G sig_type=std_logic lab=DS}
@@ -206,3 +206,27 @@ C {devices/lab_pin.sym} 860 1300 0 1 {name=l32_G sig_type=std_logic lab=GP}
 C {devices/lab_pin.sym} 900 1270 0 0 {name=l32_S sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 900 1300 0 0 {name=l32_B sig_type=std_logic lab=VDD}
 T {Z unit, 1/10 of the source} 920 1340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1220 1300 0 0 {name=M28 L=0.5 W=40 nf=5 mult=1 ad=6.96 as=6.96 pd=49.74 ps=49.74 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1240 1270 0 0 {name=l33_D sig_type=std_logic lab=C7}
+C {devices/lab_pin.sym} 1200 1300 0 1 {name=l33_G sig_type=std_logic lab=BN}
+C {devices/lab_pin.sym} 1240 1330 0 0 {name=l33_S sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1240 1300 0 0 {name=l33_B sig_type=std_logic lab=VSS}
+T {fold sink 10 uA, matches M2} 1260 1340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 1300 0 0 {name=M29 L=2 W=20 nf=2 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1580 1330 0 0 {name=l34_D sig_type=std_logic lab=TP}
+C {devices/lab_pin.sym} 1540 1300 0 1 {name=l34_G sig_type=std_logic lab=PT}
+C {devices/lab_pin.sym} 1580 1270 0 0 {name=l34_S sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1580 1300 0 0 {name=l34_B sig_type=std_logic lab=VDD}
+T {pair tail 10 uA} 1600 1340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1900 1300 0 0 {name=M30 L=2 W=20 nf=2 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1920 1330 0 0 {name=l35_D sig_type=std_logic lab=PT}
+C {devices/lab_pin.sym} 1880 1300 0 1 {name=l35_G sig_type=std_logic lab=PT}
+C {devices/lab_pin.sym} 1920 1270 0 0 {name=l35_S sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1920 1300 0 0 {name=l35_B sig_type=std_logic lab=VDD}
+T {tail mirror diode} 1940 1340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1560 0 0 {name=M31 L=0.5 W=40 nf=5 mult=1 ad=6.96 as=6.96 pd=49.74 ps=49.74 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 1530 0 0 {name=l36_D sig_type=std_logic lab=PT}
+C {devices/lab_pin.sym} 180 1560 0 1 {name=l36_G sig_type=std_logic lab=BN}
+C {devices/lab_pin.sym} 220 1590 0 0 {name=l36_S sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 220 1560 0 0 {name=l36_B sig_type=std_logic lab=VSS}
+T {10 uA into the tail diode} 240 1600 0 0 0.2 0.2 {}

@@ -11,3 +11,5 @@ The fix keeps the lvt pair and works on both sides of the tail:
 - C1 grows from 24 to 28 um square to win back the phase margin that the larger pair's gate load on LINE costs.
 
 With these, conveyor_headroom gives M2 62 mV at ss_cold (82 mV tt, 110 mV ff_hot) and conveyor_loop gives 74, 69 and 63 degrees at ss_cold, tt and ff_hot (runs in build/signoff/hr_CORNER and build/signoff/cl_CORNER).
+
+The nfet pair was later replaced by a folded pfet_01v8_lvt pair when VY came to follow the readout (failure-conveyor-pmos-input.md).
