@@ -15,7 +15,7 @@ CORNER ?= tt
 
 .PHONY: all netlist cosim layout lint tcl-test signoff test frame reltol clean
 
-all: netlist cosim layout
+all: netlist cosim layout build/lvs/karis_channel.spice
 
 # SCHEMATICS
 netlist: $(NETLISTS)
@@ -38,6 +38,14 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) < /dev/null > $*.log 2>&1 || { cat $*.log; exit 1; }
 	@! grep -E '^Error|Error parsing' build/layout/$*.log || { rm -f $@; exit 1; }
 	@test -f $@ || { cat build/layout/$*.log; echo "magic wrote no $@"; exit 1; }
+
+# The whole channel's layout reads its leaves' GDS, and its LVS needs the leaves as subcircuits.
+build/layout/karis_channel.gds: $(filter-out build/layout/karis_channel.gds,$(LAYOUTS))
+
+build/lvs/karis_channel.spice: $(NETLISTS) spice/karis_channel.spice
+	@mkdir -p build/lvs
+	{ for netlist in $(NETLISTS); do sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\.end$$/.ends/' $$netlist; done; \
+	  cat spice/karis_channel.spice; } > $@
 
 # SEQUENCER FOR D_COSIM
 # vlnggen names the library after its one Verilog file, so the sources are joined into it.

@@ -55,7 +55,7 @@ set x [place MTIE sky130_fd_pr__pfet_01v8 [expr {$x + 0.9}] $p_row {w 0.42 l 1 n
 set width [expr {ceil(($dev(MTIE,right) + 2.2) * 10) / 10.0}]
 
 # TAPS AND WELLS
-ptap 0 $width $vss_y
+ptap 0.15 [expr {$width - 0.15}] $vss_y
 set driver_well_right [expr {$dev(MP8,right) + 0.6}]
 rect nwell 0.9 $well_bottom $driver_well_right $well_top
 ntap 1.2 [expr {$driver_well_right - 0.3}] $tap_y
