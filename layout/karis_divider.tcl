@@ -224,13 +224,26 @@ vbar metal2 [expr {$row_left - 1.5}] $bus(NUM) $gate_top 0.5
 vbar metal2 [expr {$row_left - 3.0}] $gate_bottom $bus(DEN) 0.5
 
 # PORTS
-port_label VDD metal2 [expr {$dev(MPO0,cx)}] $vdd_y 1
-port_label VSS metal1 [expr {$tap_left + 2.0}] $tap_bottom 2
-port_label NUM metal2 [expr {$row_left - 1.5}] $bus(NUM) 3
-port_label DEN metal2 [expr {$row_left - 3.0}] $bus(DEN) 4
-port_label UNIT metal2 [expr {[stripe MCU 1]}] $bus(UNIT) 5
-port_label OUT metal2 [expr {$out_end - 0.3}] $out_y 6
-port_label IBD metal2 $ibd_x $gate_top 7
+# Every port drops on metal3 to a pin at the bottom edge, where the channel's routes arrive.
+select top cell
+set bottom [lindex [select bbox] 1]
+select clear
+set vdd_x [expr {$dev(MPO1,cx) + 4.86}]
+set out_x [expr {$out_end - 0.3}]
+set vss_x [expr {$tap_left + 0.5}]
+stack12 $vss_x $tap_bottom
+foreach {name x y index} [list \
+    VDD $vdd_x $vdd_y 1 \
+    VSS $vss_x $tap_bottom 2 \
+    NUM [expr {$row_left - 1.5}] $bus(NUM) 3 \
+    DEN [expr {$row_left - 3.0}] $bus(DEN) 4 \
+    UNIT $unit_x $bus(UNIT) 5 \
+    OUT $out_x $out_y 6 \
+    IBD $ibd_x $gate_top 7] {
+    if {$name ni {VSS UNIT}} {via2 $x $y}
+    vbar metal3 $x $bottom $y 0.4
+    port_label $name metal3 $x [expr {$bottom + 0.3}] $index
+}
 
 report_drc
 select top cell
