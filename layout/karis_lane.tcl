@@ -39,7 +39,7 @@ foreach {index input output} $drivers {
 # READOUT, SELECT AND THE NFET SWITCHES
 set x 20.6
 set x [place MREAD sky130_fd_pr__nfet_01v8 $x $n_row {w 1 l 0.15 nf 1 guard 0}]
-set x [place_split MSEL sky130_fd_pr__nfet_01v8_lvt [expr {$x + 0.6}] $n_row 4 {w 1.25 l 0.15 nf 1 guard 0}]
+set x [place_split MSEL sky130_fd_pr__nfet_01v8_lvt [expr {$x + 0.6}] $n_row 5 {w 1.25 l 0.15 nf 1 guard 0}]
 set x [place MTGN sky130_fd_pr__nfet_03v3_nvt [expr {$x + 1.5}] $n_row {w 1.5 l 0.5 nf 4 guard 0}]
 set x [place MREF sky130_fd_pr__nfet_03v3_nvt [expr {$x + 0.8}] $n_row {w 1.8 l 0.5 nf 1 guard 0}]
 
@@ -113,14 +113,14 @@ hbar metal2 $vss_x [stripe MREAD 0] $low_y 0.32
 via1 $vss_x $low_y
 vbar metal1 $vss_x $vss_y $low_y 0.26
 # Each part of MSEL has DRAIN on its left stripe and LINE on its right one.
-hbar metal2 [stripe MREAD 1] [stripe MSEL_4 0] $high_y 0.32
+hbar metal2 [stripe MREAD 1] [stripe MSEL_5 0] $high_y 0.32
 via1 [stripe MREAD 1] $high_y
 foreach part $dev(MSEL,parts) {
     via1 [stripe $part 0] $high_y
     via1 [stripe $part 1] $low_y
     pad_patch $part bottom
 }
-hbar metal2 [stripe MSEL_1 1] [stripe MSEL_4 1] $low_y 0.32
+hbar metal2 [stripe MSEL_1 1] [stripe MSEL_5 1] $low_y 0.32
 set line_x [expr {([stripe MSEL_2 1] + [stripe MSEL_3 0]) / 2.0}]
 via2 $line_x $low_y
 via3 $line_x $low_y
@@ -134,8 +134,8 @@ vbar metal2 $dev(MREAD,cx) $read_gate_y $rail(PD) 0.3
 via2 $dev(MREAD,cx) $rail(PD)
 
 set sel_x [expr {$dev(MSEL,right) + 0.3}]
-hbar metal1 [gate MSEL_1 0] [gate MSEL_4 0] [gate_pad_y MSEL_1 top] 0.23
-gate_strap MSEL_4 top $sel_x 4.6
+hbar metal1 [gate MSEL_1 0] [gate MSEL_5 0] [gate_pad_y MSEL_1 top] 0.23
+gate_strap MSEL_5 top $sel_x 4.6
 vbar metal2 $sel_x 4.6 $track(SEL_G) 0.3
 via2 $sel_x $track(SEL_G)
 

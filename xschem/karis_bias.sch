@@ -58,12 +58,12 @@ C {devices/lab_pin.sym} 180 260 0 1 {name=l6_G sig_type=std_logic lab=PC}
 C {devices/lab_pin.sym} 220 230 0 0 {name=l6_S sig_type=std_logic lab=PR}
 C {devices/lab_pin.sym} 220 260 0 0 {name=l6_B sig_type=std_logic lab=VDD}
 T {cascode, keeps V_SD of the mirror at 0.25 V} 240 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 540 260 0 0 {name=M7 L=0.15 W=0.84 nf=2 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 540 260 0 0 {name=M7 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 560 230 0 0 {name=l7_D sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 520 260 0 1 {name=l7_G sig_type=std_logic lab=VRH}
 C {devices/lab_pin.sym} 560 290 0 0 {name=l7_S sig_type=std_logic lab=VY}
 C {devices/lab_pin.sym} 560 260 0 0 {name=l7_B sig_type=std_logic lab=VSS}
-T {readout replica, two 0.42 um fingers at L 0.15, about 12 uA each} 580 300 0 0 0.2 0.2 {}
+T {readout replica, single 0.42 um finger at L 0.15 like the readout, about 12 uA} 580 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 880 260 0 0 {name=M8 L=1.2 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 900 230 0 0 {name=l8_D sig_type=std_logic lab=VY}
 C {devices/lab_pin.sym} 860 260 0 1 {name=l8_G sig_type=std_logic lab=VRH}
@@ -134,3 +134,9 @@ C {devices/lab_pin.sym} 860 780 0 1 {name=l20_G sig_type=std_logic lab=PC}
 C {devices/lab_pin.sym} 900 750 0 0 {name=l20_S sig_type=std_logic lab=SFS}
 C {devices/lab_pin.sym} 900 780 0 0 {name=l20_B sig_type=std_logic lab=VDD}
 T {cascode like M10} 920 820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 540 1000 0 0 {name=M7B L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 560 970 0 0 {name=l40_t sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 520 1000 0 1 {name=l40_g sig_type=std_logic lab=VRH}
+C {devices/lab_pin.sym} 560 1030 0 0 {name=l40_s sig_type=std_logic lab=VY}
+C {devices/lab_pin.sym} 560 1000 0 0 {name=l40_b sig_type=std_logic lab=VSS}
+T {second replica finger, drawn as its own device} 580 1040 0 0 0.2 0.2 {}

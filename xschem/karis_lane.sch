@@ -20,12 +20,12 @@ C {devices/lab_pin.sym} 180 0 0 1 {name=l1_g sig_type=std_logic lab=PD}
 C {devices/lab_pin.sym} 220 30 0 0 {name=l1_s sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 220 0 0 0 {name=l1_b sig_type=std_logic lab=VSS}
 T {min L, velocity saturation, 241 uA at 1.5 V tt} 240 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 540 0 0 0 {name=MSEL L=0.15 W=5 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 540 0 0 0 {name=MSEL L=0.15 W=6.25 nf=1 mult=1 ad=1.8125 as=1.8125 pd=13.08 ps=13.08 nrd=0.0464 nrs=0.0464 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 560 -30 0 0 {name=l2_t sig_type=std_logic lab=LINE}
 C {devices/lab_pin.sym} 520 0 0 1 {name=l2_g sig_type=std_logic lab=SEL_G}
 C {devices/lab_pin.sym} 560 30 0 0 {name=l2_s sig_type=std_logic lab=DRAIN}
 C {devices/lab_pin.sym} 560 0 0 0 {name=l2_b sig_type=std_logic lab=VSS}
-T {lvt, 75 mV drop at ss_cold, drop also flattens gm at top} 580 40 0 0 0.2 0.2 {}
+T {lvt, drop under 100 mV at ff, 105 C, 1.62 V, drop also flattens gm at top} 580 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 880 0 0 0 {name=MRST L=0.2 W=4.5 nf=1 mult=1 ad=1.305 as=1.305 pd=9.58 ps=9.58 nrd=0.0644 nrs=0.0644 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 900 -30 0 0 {name=l3_t sig_type=std_logic lab=VRH}
 C {devices/lab_pin.sym} 860 0 0 1 {name=l3_g sig_type=std_logic lab=RSTH_G}
