@@ -13,9 +13,9 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all netlist cosim layout lint tcl-test signoff test frame reltol clean
+.PHONY: all netlist cosim layout pex lint tcl-test signoff test frame reltol clean
 
-all: netlist cosim layout build/lvs/karis_channel.spice
+all: netlist cosim layout pex build/lvs/karis_channel.spice
 
 # SCHEMATICS
 netlist: $(NETLISTS)
@@ -38,6 +38,18 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) < /dev/null > $*.log 2>&1 || { cat $*.log; exit 1; }
 	@! grep -E '^Error|Error parsing' build/layout/$*.log || { rm -f $@; exit 1; }
 	@test -f $@ || { cat build/layout/$*.log; echo "magic wrote no $@"; exit 1; }
+
+# SIMULATION NETLISTS OF THE DRAWN CELLS
+# Magic's extraction, checked against the schematic by signoff, with parallel fingers
+# joined (tcl/merge_fingers.tcl), so that the channel's transient runs take less time.
+PEX := $(patsubst build/layout/%.gds,build/pex/%.spice,$(LAYOUTS))
+
+pex: $(PEX)
+
+build/pex/%.spice: build/layout/%.gds build/xschem/%.spice tcl/merge_fingers.tcl
+	@mkdir -p build/pex
+	signoff extract signoff/$*.toml $* > build/pex/$*.log 2>&1 || { cat build/pex/$*.log; exit 1; }
+	tclsh tcl/merge_fingers.tcl build/extracted/$*.spice > $@ || { rm -f $@; exit 1; }
 
 # The whole channel's layout reads its leaves' GDS, and its LVS needs the leaves as subcircuits.
 build/layout/karis_channel.gds: $(filter-out build/layout/karis_channel.gds,$(LAYOUTS))

@@ -77,3 +77,68 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - medium
      - Each loop is broken in turn with the other closed, over the line current range, and the lower phase margin is reported.
      - conveyor_loop (pm_x_deg, pm_source_deg)
+
+Second stage
+------------
+
+The plan for closing the corners, the layout and the model was reviewed the same way, and the first cut's netlists, waveforms and crossings were read with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 28 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - A VY that follows the readout puts the line near 0.45 V at ss_cold, where the nfet input pair of the X amplifier leaves its tail without headroom.
+     - high
+     - The X amplifier's input stage is a folded pfet_01v8_lvt pair that works with Y from 0.45 V to 0.65 V.
+     - conveyor_headroom (signoff/karis_blocks.toml) and select_drop at every corner, crossings note
+   * - P2
+     - More memory overdrive at the same current lifts a sampling cell's terminal past the 1.1 V at which its J cascode stays saturated at ss_cold.
+     - high
+     - Dynamic range is bought with gate capacitance and a low-threshold storage device at the same gate voltage, and the terminal margin is printed.
+     - memory block figures at ss_cold (terminal margin), row dynamic_range
+   * - P3
+     - The model's static terms miss the release step and B's tracking lag, and more gate capacitance multiplies the lag.
+     - high
+     - Lag variation over the stored range kept under 1.5 ns and printed; the release step is cancelled in the lane and held by a row. The model's own terms wait for the model.
+     - row release_step, memory block figures (lag), the model bench (not built yet, pending)
+   * - P4
+     - Running the whole-channel rows again on a channel configuration doubles their CPU time, and extracted fingers nearly double the device count.
+     - medium
+     - Each locked row runs once, in signoff/karis.toml, on the drawn cells' extractions; lane_match runs the mode 0 frame alone; the extracted-to-schematic CPU ratio was measured on each leaf as it was drawn.
+     - CPU table in the README, CI time
+   * - P5
+     - A full-size readout replica for VY draws about 250 uA.
+     - medium
+     - The replica is two 0.42 um readout fingers with a triode load, about 23 uA at tt.
+     - supply_current, readout_sweep (knee_margin_mv, row readout_knee)
+   * - N1
+     - The reset pfet lifts the node by 3.7 to 6.5 mV at release, an offset below zero input, and the range bench reset above the swing and missed it (ratio 3.872 at ff_hot through the real reset).
+     - high
+     - Reset switch halved with the reference switch, a half-size dummy driven after the switch opens, range bench through the real 1.5 V reset and release, range MIMs resized for the drawn lane.
+     - rows release_step, zero_input and range_ratio at every corner, lane_range_ratio on the drawn lane
+   * - N2
+     - The injected step on a held gate grows with the stored current, so read-back error is 0.7% to 1.2%.
+     - high
+     - The sampling switches and their dummies are resized so that their charge does not follow the stored value.
+     - memory_pattern at every corner
+   * - N3
+     - Held gates droop about 30 uV/us at 105 C, and the settling bench's final value, 5 us after the phase, measured that droop.
+     - medium
+     - The settling bench reads the output twice after the phase and takes the droop line back to the end of the phase; droop is printed on its own.
+     - rows settling and droop (settling bench)
+   * - N4
+     - The output rises to 1.4 V at the start of each output phase and idles near 0.43 V between phases.
+     - medium
+     - NUM and DEN are parked near their working level between output phases, and DEN is connected no later than NUM.
+     - output peak printed from the frame bench
+   * - N5
+     - With slow transistors and low passives VY falls to 0.44 V and the conveyor's first tail leaves saturation; at ff, -20 C, 1.98 V the noise bench settles at a false operating point.
+     - high
+     - VY from the replica (P1, P5); every bench that uses an operating point starts from a nodeset and stops when the line current or UNIT is off.
+     - crossings note, conveyor_headroom, noise at every corner
