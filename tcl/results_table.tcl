@@ -58,7 +58,7 @@ proc read_report {folder} {
     }
     if {[dict exists $report checks spec notes]} {
         foreach note [dict get $report checks spec notes] {
-            if {[regexp {^stretch row (\S+), (\S+)[^(]*\(([^)]*)\)} $note -> name verdict limit]} {
+            if {[regexp {^stretch row (\S+), ([a-z]+)[^(]*\(([^)]*)\)} $note -> name verdict limit]} {
                 dict set rows $name [list "stretch, $verdict" $limit]
             }
         }
