@@ -19,7 +19,8 @@ rz in 0 10meg
 cz in 0 0.2p
 
 * SEQUENCER PHASES
-vsa sa_src 0 pwl(0n 0 0n 0 1n {vdd} 550n {vdd} 551n 0 2900n 0 2901n {vdd} 4550n {vdd} 4551n 0 6900n 0 6901n {vdd} 8550n {vdd} 8551n 0 10900n 0 10901n {vdd} 12550n {vdd} 12551n 0 14900n 0 14901n {vdd} 16550n {vdd} 16551n 0 18900n 0 18901n {vdd} 20000n {vdd} 20001n 0)
+* A tracks from the start, so the operating point is the working one of slot 0.
+vsa sa_src 0 pwl(0n {vdd} 550n {vdd} 551n 0 2900n 0 2901n {vdd} 4550n {vdd} 4551n 0 6900n 0 6901n {vdd} 8550n {vdd} 8551n 0 10900n 0 10901n {vdd} 12550n {vdd} 12551n 0 14900n 0 14901n {vdd} 16550n {vdd} 16551n 0 18900n 0 18901n {vdd} 20000n {vdd} 20001n 0)
 vsb sb_src 0 pwl(0n 0 550n 0 551n {vdd} 2100n {vdd} 2101n 0 4550n 0 4551n {vdd} 6100n {vdd} 6101n 0 8550n 0 8551n {vdd} 10100n {vdd} 10101n 0 12550n 0 12551n {vdd} 14100n {vdd} 14101n 0 16550n 0 16551n {vdd} 18100n {vdd} 18101n 0)
 vsc sc_src 0 pwl(0n 0 2100n 0 2101n {vdd} 2900n {vdd} 2901n 0 6100n 0 6101n {vdd} 6900n {vdd} 6901n 0 10100n 0 10101n {vdd} 10900n {vdd} 10901n 0 14100n 0 14101n {vdd} 14900n {vdd} 14901n 0 18100n 0 18101n {vdd} 18900n {vdd} 18901n 0)
 voe oe_src 0 pwl(0n 0 3000n 0 3001n {vdd} 4000n {vdd} 4001n 0 7000n 0 7001n {vdd} 8000n {vdd} 8001n 0 11000n 0 11001n {vdd} 12000n {vdd} 12001n 0 15000n 0 15001n {vdd} 16000n {vdd} 16001n 0 19000n 0 19001n {vdd} 20000n {vdd} 20001n 0)
@@ -34,9 +35,26 @@ vden den 0 0.80
 
 xdut vdd 0 in num den sa sb sc oe ibm in cd cd karis_memories
 
+* WORKING POINT AT TT
+.nodeset v(xdut.vbp)=0.53 v(xdut.vbj)=0.53 v(xdut.vcp)=0.37 v(in)=0.99 v(xdut.g_a)=0.99
+.nodeset v(xdut.c_a)=1.2 v(cd)=0.49 v(xdut.j_a)=1.39
+
 .control
-save v(in) i(vnum) i(vden) i(vdd)
+save v(in) i(vnum) i(vden) i(vdd) xdut.g_a
 tran 1n 20000n
+
+* A must track at the end of its first phase, with IN inside the conveyor's range.
+meas tran in_start find v(in) at=540n
+meas tran gate_start find v(xdut.g_a) at=540n
+let start_gap = abs(in_start - gate_start)
+let working = 0
+if start_gap < 10m
+  if in_start > 0.4
+    if in_start < 1.2
+      let working = 1
+    end
+  end
+end
 let fs = 16u
 meas tran num0 avg i(vnum) from=3800n to=3975n
 meas tran den0 avg i(vden) from=3800n to=3975n
@@ -102,7 +120,11 @@ let x = (inhi4 - inlo4)*1000
 let excursion = max(excursion, x)
 let idd_ua = -idd*1e6
 if found = 10
-  echo "pattern_error_pct = $&worst"
+  if working = 1
+    echo "pattern_error_pct = $&worst"
+  else
+    echo "memory_pattern: A is not tracking IN at 540 ns ($&in_start V), no figure"
+  end
 else
   echo "memory_pattern: $&found of 10 read-back measurements found, no figure"
 end

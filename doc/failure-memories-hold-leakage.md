@@ -19,3 +19,7 @@ With the final design memory_pattern at ff_hot gives pattern_error_pct = 0.95.
 ## Note for the top level
 
 A parked cell whose stored difference is negative (zero input, reset pedestal) sinks current that the park diode can't supply, so its terminal still falls to VSS and its cascode loop saturates until the output phase. The stored value is unaffected because the hold gate sees the disturbance only through capacitive coupling that reverses when the terminal returns.
+
+## Later change
+
+The park switches and diodes were removed when B and C began to drive NUM and DEN whenever they hold (failure-memories-output-phase.md, failure-memories-park-kicks.md). Their terminals now sit at the divider input, 0.44 to 0.92 V, which gives the open switch halves the same reverse drive.

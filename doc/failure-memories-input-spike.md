@@ -11,3 +11,7 @@ Until its sampling switch closes, the incoming cell's terminal carries J less th
 ## Fix
 
 The input switch now follows the delayed select signal on both edges, so it closes together with the sampling switch and still opens 2 to 3 ns after it. The same bench at ss_cold gives in_excursion_mv = 257 and pattern_error_pct = 1.24.
+
+## Later change
+
+Since B opens late (failure-memories-tracking-lag.md), the input switch of B and C now closes with the sampling switch and opens about 2 ns after it, and A and C close only once B is open, so IN floats for a gate delay at each hand-over. memory_pattern gives in_excursion_mv = 345 at ss_cold, larger than before because the lvt memory's gate moves over a wider range.

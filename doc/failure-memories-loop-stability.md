@@ -15,3 +15,7 @@ What we tried:
 - A 4 um lvt pair with 2 um lvt dummies, the final choice, gives 68 degrees at ss_cold, and memory_pattern at tt reads back within 0.71% of full scale.
 
 The lvt pfet is safe here only because the terminal is parked (see failure-memories-hold-leakage.md), so its gate is at least 0.9 V above its source when open.
+
+## Later change
+
+With the 0.81 pF hold capacitor and the lvt memory of failure-memories-dynamic-range.md, the sampling loop crosses lower, and the switch pair went back to W 2 with half the charge. memory_loop gives 81.6 degrees at tt, 71.3 at ss_cold and 80.8 at ff_hot (`signoff sim signoff/karis.toml memory_loop --corner CORNER`, runs in build/memories/final).
