@@ -51,6 +51,12 @@ build/pex/%.spice: build/layout/%.gds build/xschem/%.spice tcl/merge_fingers.tcl
 	signoff extract signoff/$*.toml $* > build/pex/$*.log 2>&1 || { cat build/pex/$*.log; exit 1; }
 	tclsh tcl/merge_fingers.tcl build/extracted/$*.spice > $@ || { rm -f $@; exit 1; }
 
+# The whole channel's schematic is its LVS netlist, with the leaves as subcircuits.
+build/pex/karis_channel.spice: build/layout/karis_channel.gds build/lvs/karis_channel.spice tcl/merge_fingers.tcl
+	@mkdir -p build/pex
+	signoff extract signoff/karis_channel.toml karis_channel > build/pex/karis_channel.log 2>&1 || { cat build/pex/karis_channel.log; exit 1; }
+	tclsh tcl/merge_fingers.tcl build/extracted/karis_channel.spice > $@ || { rm -f $@; exit 1; }
+
 # The whole channel's layout reads its leaves' GDS, and its LVS needs the leaves as subcircuits.
 build/layout/karis_channel.gds: $(filter-out build/layout/karis_channel.gds,$(LAYOUTS))
 

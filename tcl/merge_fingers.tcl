@@ -29,10 +29,20 @@ proc is_mosfet {fields} {
         && [regexp {fet} [lindex $fields 5]]}]
 }
 
+# A SPICE number, with its scale suffix (1.8k, 0.5u, 2meg)
+proc spice_number {text} {
+    if {![regexp -nocase {^([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[tgkmunpf]?)$} $text -> mantissa suffix]
+        || ![string is double -strict $mantissa]} {
+        error "no number"
+    }
+    set scale [dict get {"" 1 t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15} [string tolower $suffix]]
+    return [expr {$mantissa * $scale}]
+}
+
 proc parameters {fields line} {
     set values [dict create]
     foreach field [lrange $fields 6 end] {
-        if {![regexp {^([a-z]+)=(\S+)$} $field -> name value] || ![string is double -strict $value]} {
+        if {![regexp {^([a-z]+)=(\S+)$} $field -> name text] || [catch {spice_number $text} value]} {
             error "unreadable parameter '$field' in: $line"
         }
         dict set values $name $value
