@@ -13,7 +13,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all netlist cosim layout pex lint tcl-test signoff test frame reltol clean
+.PHONY: all netlist cosim layout pex lint tcl-test signoff test frame reltol clean schematic-results
 
 all: netlist cosim layout pex build/lvs/karis_channel.spice
 
@@ -96,6 +96,20 @@ frame: all
 
 clean:
 	rm -rf build
+
+# SCHEMATIC FIGURES
+# The same rows with every block from its schematic, for the README's table beside the
+# extracted figures of the sign-off run. The configuration is signoff/karis.toml with the
+# drawn cells' layouts left out.
+build/schematic/karis_schematic.toml: signoff/karis.toml
+	@mkdir -p build/schematic
+	awk '/^\[\[cell\]\]/ {skip = 1; next} skip && /^(name|layout|schematic|extracted) =/ {next} {skip = 0; print}' $< \
+	  | sed -e 's/, "karis_channel"\]/]/' > $@
+
+schematic-results: all build/schematic/karis_schematic.toml
+	signoff run build/schematic/karis_schematic.toml --only spec --out build/signoff/karis_schematic || true
+	tclsh tcl/results_table.tcl build/signoff/karis_schematic build/signoff/karis > build/results_table.md
+	@cat build/results_table.md
 
 # RELTOL CONVERGENCE
 # The chain benches at tt with reltol 1e-4 beside the default 1e-3 (spread on its first two
