@@ -14,7 +14,9 @@ ibm src ibm 10u
 rbm src ibm 1meg
 
 * CONVEYOR Z OUTPUT MODEL
-iz 0 in pwl(0n 26u 1n 26u 600n 26u 2100n 26.32u 2150n 26.32u 2170n 10u 2950n 10u 2970n 26u 4000n 26u 4001n 26u 4600n 26u 6100n 7.6u 6150n 7.6u 6170n 10u 6950n 10u 6970n 26u 8000n 26u 8001n 20u 8600n 20u 10100n 19.2u 10150n 19.2u 10170n 10u 10950n 10u 10970n 20u 12000n 20u 12001n 24u 12600n 24u 14100n 16u 14150n 16u 14170n 5.6u 14950n 5.6u 14970n 24u 16000n 24u 16001n 18u 16600n 18u 18100n 6u 18150n 6u 18170n 12u 18950n 12u 18970n 18u 20000n 18u)
+* Each ramp goes on for 50 ns after SB falls, as the node integrates until the reference
+* switch closes, so a late opening of B shows as an error.
+iz 0 in pwl(0n 26u 1n 26u 600n 26u 2150n 26.331u 2170n 10u 2950n 10u 2970n 26u 4000n 26u 4001n 26u 4600n 26u 6150n 6.987u 6170n 10u 6950n 10u 6970n 26u 8000n 26u 8001n 20u 8600n 20u 10150n 19.173u 10170n 10u 10950n 10u 10970n 20u 12000n 20u 12001n 24u 12600n 24u 14150n 15.733u 14170n 5.6u 14950n 5.6u 14970n 24u 16000n 24u 16001n 18u 16600n 18u 18150n 5.6u 18170n 12u 18950n 12u 18970n 18u 20000n 18u)
 rz in 0 10meg
 cz in 0 0.2p
 

@@ -995,7 +995,7 @@ riser3 $cap_vdd $park_tap [expr {$dev(CVBJ,bottom) + 0.1}]
 
 # CDb in the left dummy column, y_b over jog3
 set x [column_x 0]
-place CDb sky130_fd_pr__cap_mim_m3_1 [expr {$x + 14.5}] [expr {$core_y + 11.0}] {w 5 l 5}
+place CDb sky130_fd_pr__cap_mim_m3_1 [expr {$x + 14.5}] [expr {$core_y + 11.0}] {w 3 l 3}
 set y_x [expr {$x + 12.7}]
 bus2 $pin(y_logic) $y_x $track(jog3)
 via2 $pin(y_logic) $track(jog3)

@@ -14,4 +14,4 @@ The droop is junction leakage of the switch diffusions on the gate node. The fir
 - The dummies are W 1 and W 0.8 (failure-memories-injection.md).
 - The gate node carries 1.6 um2 of diffusion and about 0.95 pF.
 
-memory_track, which holds B for 8 us after its last sample with its terminal on NUM, gives droop_uv_us = 6.3 at ff_hot, 0.9 at tt and 0.3 at ss_cold (`signoff sim signoff/karis.toml memory_track --corner CORNER`, runs in build/memories/final/memory_track_CORNER). The same figure at reltol 1e-5 is unchanged.
+memory_track, which holds B for 8 us after its last sample with its terminal on NUM, gives droop_uv_us = 6.3 at ff_hot, 0.9 at tt and 0.3 at ss_cold (`signoff sim signoff/karis.toml memory_track --corner CORNER --schematic`, runs in build/memories/final4/memory_track_CORNER). A scratch copy of the bench at reltol 1e-5 gave the same droop.
