@@ -33,17 +33,20 @@ while lane < 8
   let at_signal = slot + 42*cycle + 2n
   let at_reference = slot + 58*cycle - 2n
   let at_out = slot + 80*cycle - 2n
+  let at_phase = slot + 60*cycle
   let index = lane % 4
   meas tran reset_level find v(pd$&index) at=$&at_reset
   meas tran signal_level find v(pd$&index) at=$&at_signal
   meas tran reference_level find v(pd$&index) at=$&at_reference
   meas tran out_current find i(vout_meter) at=$&at_out
   meas tran lane_full_scale find i(vfs_meter) at=$&at_out
+  meas tran out_peak max i(vout_meter) from=$&at_phase to=$&at_out
   echo "lane{$&index}_reset $&reset_level" >> frame.dat
   echo "lane{$&index}_signal $&signal_level" >> frame.dat
   echo "lane{$&index}_reference $&reference_level" >> frame.dat
   echo "lane{$&index}_out $&out_current" >> frame.dat
   echo "lane{$&index}_full_scale $&lane_full_scale" >> frame.dat
+  echo "lane{$&index}_peak $&out_peak" >> frame.dat
   let lane = lane + 1
 end
 

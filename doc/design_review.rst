@@ -136,7 +136,7 @@ The plan for closing the corners, the layout and the model was reviewed the same
      - The output rises to 1.4 V at the start of each output phase and idles near 0.43 V between phases.
      - medium
      - NUM and DEN are parked near their working level between output phases, and DEN is connected no later than NUM.
-     - output peak printed from the frame bench
+     - output_overshoot (frame, extremes, every corner), with output_peak printed beside it
    * - N5
      - With slow transistors and low passives VY falls to 0.44 V and the conveyor's first tail leaves saturation; at ff, -20 C, 1.98 V the noise bench settles at a false operating point.
      - high

@@ -19,6 +19,19 @@ proc frame_figures {samples} {
     print error_pct $error
     print worst_lane $lane
 
+    # The output in its phase must not rise past the value the ADC reads at its end
+    # (design review N4: DEN small while NUM is connected sent it to 280% of full scale).
+    set peaks {}
+    set overshoots {}
+    foreach lane $::lanes {
+        lassign [require $samples lane${lane}_peak lane${lane}_out lane${lane}_full_scale] peak out full_scale
+        set peak_share [share $peak $full_scale "lane $lane"]
+        lappend peaks [expr {$peak_share * 100.0}]
+        lappend overshoots [expr {($peak_share - [share $out $full_scale "lane $lane"]) * 100.0}]
+    }
+    print output_peak_pct [lindex [worst $peaks] 1]
+    print output_overshoot_pct [lindex [worst $overshoots] 1]
+
     # A lane without light reads the channel's offset, which must not hide below zero.
     foreach lane $::lanes {
         lassign [require $samples lane${lane}_level lane${lane}_out lane${lane}_full_scale] level out full_scale

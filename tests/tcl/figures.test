@@ -26,6 +26,19 @@ test frame-lit "a frame with every lane lit prints no zero-input figure" -body {
     lassign [run frame [file join $cases frame_known.dat]] status output
     list $status [regexp -line {^zero_out_pct} $output]
 } -result {0 0}
+test frame-peak "the output peak in the phase and its rise over the final reading, worst lane" -body {
+    lassign [run frame [file join $cases frame_known.dat]] status output
+    list $status [regexp -line {^output_peak_pct = 90$} $output] [regexp -line {^output_overshoot_pct = 30$} $output]
+} -result {0 1 1}
+test frame-peak-last "the worst overshoot is found on the last lane too" -body {
+    set text [string map {"lane3_peak 7.95e-06" "lane3_peak 9.95e-06" "lane2_peak 9e-06" "lane2_peak 6e-06"} [viewFile frame_known.dat $cases]]
+    lassign [run frame [write_samples frame_peak_last.dat $text]] status output
+    list $status [regexp -line {^output_peak_pct = 99.5$} $output] [regexp -line {^output_overshoot_pct = 20$} $output]
+} -result {0 1 1}
+test frame-peak-missing "a frame without a lane's peak fails" -body {
+    set text [string map {"lane1_peak 4.1e-06\n" ""} [viewFile frame_known.dat $cases]]
+    lindex [run frame [write_samples frame_no_peak.dat $text]] 0
+} -result 1
 test frame-missing "a frame without every lane fails" -body {
     lindex [run frame [file join $cases frame_missing_lane.dat]] 0
 } -result 1
