@@ -25,3 +25,7 @@ The ff_hot column comes from build/memories_layout/final_ext_ff_hot, drawn befor
 
 - g runs on metal4 over the switches, the switch source bar sits 1.0 um under the switch centres, away from the M1 gate bar, and the s riser no longer crosses the M1 gate. This took g_b to t_b from 2.0 to 1.6 fF and the tt figures to 0.129% INL and 0.634% error.
 - The row is still missed at tt and ff_hot: 0.129, 0.092 and 0.241% at tt, ss_cold and ff_hot (`signoff run signoff/karis_memories.toml -j 1 --out build/memories_layout/run2`). The drawing cannot remove the coupling inside the switches, and the phase line load follows from the floor plan. What is left is open: phase drivers sized for the drawn load, or an injection cancellation that does not depend on the edge rate, in the schematic; or a floor plan with each cell's drivers beside its switches.
+
+## Later attempts
+
+Three more attempts on copies of the extraction are recorded in the note on the hot read-back offset: phase drivers twice as wide (0.163% at tt, 0.110% at ff_hot), half-size p dummies (0.164%, 0.251%), and the n half of the switch alone with n dummies of W 1.0 to 1.4 (0.129% to 0.145% at tt, 0.140% to 0.146% at ff_hot). Wider drivers take the ff_hot figure to the row but push tt further from it, and none meets 0.1% at both, so the drawing is unchanged and the row stays pending.
