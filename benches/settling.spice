@@ -32,6 +32,7 @@ echo "late_after $&late_after" >> settling.dat
 echo "last_after $&last_after" >> settling.dat
 
 tran 5n 29.2u
+wrdata settling_wave1.txt i(vout_meter) i(vfs_meter)
 meas tran end_first find i(vout_meter) at=$&at_end
 meas tran late_first find i(vout_meter) at=$&at_late
 meas tran last_first find i(vout_meter) at=$&at_last
@@ -44,6 +45,7 @@ echo "full_scale $&full_scale" >> settling.dat
 alterparam order=2
 reset
 tran 5n 29.2u
+wrdata settling_wave2.txt i(vout_meter) i(vfs_meter)
 meas tran end_second find i(vout_meter) at=$&at_end
 meas tran late_second find i(vout_meter) at=$&at_late
 meas tran last_second find i(vout_meter) at=$&at_last

@@ -18,9 +18,28 @@ proc read_file {path} {
     return $text
 }
 
-# Values of one run: a dict of row key, then corner, to "value unit". A row run with
+# Signoff calls a whole-channel run "schematic" because the sequencer's kit buffers come
+# from their SPICE netlist. Such a run is shown as ext* when every deck of the run that
+# holds the channel took it from the project's extraction.
+proc channel_extracted {folder} {
+    set decks 0
+    foreach path [glob -nocomplain -directory [file join $folder spec] */*/cells.spice] {
+        set text [read_file $path]
+        if {![regexp -line {^\.subckt karis_channel } $text]} {
+            continue
+        }
+        if {![regexp -line {^\* karis_channel, extracted by the project$} $text]} {
+            return 0
+        }
+        incr decks
+    }
+    return [expr {$decks > 0}]
+}
+
+# Values of one run: a dict of row key, then corner, to "value view". A row run with
 # parameters gets them in its key, as "spread wide=1".
 proc read_values {folder} {
+    set schematic_view [expr {[channel_extracted $folder] ? "ext*" : "sch"}]
     set lines [split [string trim [read_file [file join $folder spec values.csv]]] \n]
     if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
         error "$folder: values.csv does not start with its header"
@@ -38,7 +57,7 @@ proc read_values {folder} {
         set where [lindex [split $where ,] 0]
         set corner [lindex $where 0]
         set key [string trim "$row [lrange $where 1 end]"]
-        set view [expr {$netlist eq "schematic" ? "sch" : "ext"}]
+        set view [expr {$netlist eq "schematic" ? $schematic_view : "ext"}]
         dict set values $key $corner [list $value $view]
     }
     return $values
@@ -105,6 +124,9 @@ proc table {folders} {
             lappend cells [join $parts " / "]
         }
         lappend lines "| $key | $limit | [join $cells { | }] | $status |"
+    }
+    if {[string match {*ext\**} $lines]} {
+        lappend lines "" "ext*: the whole channel from its extraction, the sequencer's kit buffers (sky130_fd_sc_hd__buf_2) from their SPICE netlist."
     }
     return [join $lines \n]
 }

@@ -32,4 +32,14 @@ test results-none "no run folder fails" -body {
     lindex [run] 0
 } -result 1
 
+test results-channel-extracted "a whole-channel run on the channel's extraction is shown as ext* with its note" -body {
+    lassign [run [file join $cases results_channel_run]] status output
+    list $status [regexp -line {^\| inl \| at most 1.5 \| 0.8587 ext\* \|} $output] \
+        [regexp -line {^\| range_ratio \|.*\| 3.926 ext \|} $output] [regexp -line {^ext\*: } $output]
+} -result {0 1 1 1}
+test results-channel-schematic "a run whose channel deck is the schematic stays sch, with no note" -body {
+    lassign [run [file join $cases results_channel_schematic]] status output
+    list $status [regexp -line {^\| inl \| at most 1.5 \| 0.8587 sch \|} $output] [regexp -line {^ext\*: } $output]
+} -result {0 1 0}
+
 cleanupTests
