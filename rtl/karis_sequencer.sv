@@ -21,7 +21,7 @@ module karis_sequencer (
   localparam int unsigned B_FIRST        = 11;
   localparam int unsigned B_LAST         = 41;  // 30 cycles after the release
   localparam int unsigned C_FIRST        = 42;
-  localparam int unsigned C_LAST         = 57;
+  localparam int unsigned C_LAST         = 56;  // a cycle before the reference switch opens
   localparam int unsigned REF_FIRST      = 43;
   localparam int unsigned REF_LAST       = 57;
   localparam int unsigned RESET_AGAIN    = 59;
@@ -51,10 +51,27 @@ module karis_sequencer (
     end
   end
 
+  // MODE AND FIRST FRAME
+  // MODE is taken at the first edge of each slot, so a change never cuts a C window
+  // short. The flop is read only from cycle 42 on, which gives it 42 cycles to settle
+  // if MODE moves at that edge.
+  logic slot_mode;      // MODE of the current slot
+  logic strobe_enable;  // low through the first frame after reset
+
+  always_ff @(posedge CLK or negedge RST_N) begin
+    if (!RST_N) begin
+      slot_mode     <= 1'b0;
+      strobe_enable <= 1'b0;
+    end else begin
+      if (cycle_next == '0) slot_mode <= MODE;
+      if (lane_next == 2'd3 && cycle_next == 7'(LAST_CYCLE)) strobe_enable <= 1'b1;
+    end
+  end
+
   // PHASES OF THE NEXT CYCLE
   logic integrating, at_reference, b_tracks, c_tracks, c_used, output_phase;
 
-  assign c_used       = !MODE || lane_next == 2'd0;
+  assign c_used       = !slot_mode || lane_next == 2'd0;
   assign integrating  = cycle_next >= 7'(RESET_RELEASE) && cycle_next < 7'(RESET_AGAIN);
   assign at_reference = cycle_next >= 7'(REF_FIRST) && cycle_next <= 7'(REF_LAST);
   assign b_tracks     = cycle_next >= 7'(B_FIRST) && cycle_next <= 7'(B_LAST);
@@ -87,7 +104,7 @@ module karis_sequencer (
       SB     <= b_tracks;
       SC     <= c_tracks;
       OUT_EN <= output_phase;
-      STROBE <= cycle_next == 7'(LAST_CYCLE);
+      STROBE <= strobe_enable && cycle_next == 7'(LAST_CYCLE);
       LANE   <= lane_next;
     end
   end
