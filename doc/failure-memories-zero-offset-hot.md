@@ -25,4 +25,4 @@ Faster edges and the n half alone both cut the hot offset, but each moves the tt
 
 ## Still open
 
-An n-only switch takes away most of the temperature term, and what is left is a steady offset of about -0.4% to -0.6% whose source we have not separated (the gate-to-terminal coupling of the drawn cell and the output switch's charge on the terminal are the candidates). One way to cancel it is a cell A that differs from B and C, which the common-centroid drawing of three equal cells does not provide.
+An n-only switch takes away most of the temperature term, and what is left is a steady offset of about -0.4% to -0.6%. At tt its step on B's held gate at the opening is 0.09 mV against 0.24 mV with both halves, but B's gate ends its tracking 0.5 mV higher (0.83165 V against 0.83115 V just before SB falls, build/zi/probe_nonly and build/zi/probe_base), which accounts for the larger read-back error there. The n half alone has the higher on-resistance, so B's loop has not settled to the same point by the end of the integration; we have not yet checked that by a longer tracking time. One way to cancel it is a cell A that differs from B and C, which the common-centroid drawing of three equal cells does not provide.
