@@ -78,6 +78,7 @@ $(COSIM): rtl/karis_sequencer.sv rtl/karis_sequencer_cosim.sv
 
 lint:
 	verilator --lint-only -Wall --top-module karis_sequencer_cosim rtl/karis_sequencer.sv rtl/karis_sequencer_cosim.sv
+	verilator --lint-only -Wall --top-module karis_model model/karis_model.sv
 
 # SEQUENCER BENCHES AND FLOW
 # The bench and the reset test run in Icarus, in signoff's run folder when signoff starts
@@ -227,3 +228,40 @@ schematic-compare: netlist
 	  echo "$$cell: $$(grep -c '^[XxMmRrCc]' $$work.new.spice) devices$${mismatch:-, unique match with no property errors in both setups}"; \
 	  [ -z "$$mismatch" ] || status=1; \
 	done; exit $$status
+
+# MODEL RECORDS
+# Too long for CI. The model bench fits the model's parameters from block runs at each corner,
+# and for each mismatch sample at tt, without its whole-channel run; tcl/model_records.tcl
+# then runs the model alone and writes the tables in doc/model/, naming these run folders.
+# signoff sim exits non-zero here because model_agreement has no figure without the
+# transistors, so each fit is checked by its parameter file instead.
+.PHONY: model-records model-linearity model-transfer model-spread
+MODEL_CORNERS := tt ss_cold ff_hot
+MODEL_SEEDS ?= 16
+MODEL_RECORDS := build/model/records
+MODEL_FITS := $(MODEL_CORNERS:%=$(MODEL_RECORDS)/fit_%)
+
+model-records: model-linearity model-transfer model-spread
+
+$(MODEL_RECORDS)/fit_%/done: | all
+	@mkdir -p $(MODEL_RECORDS)
+	signoff sim signoff/karis.toml model --corner $* --samples 0 --at transistors=0 -j 1 \
+	  --out $(MODEL_RECORDS)/fit_$* > $(MODEL_RECORDS)/fit_$*.log 2>&1 || true
+	ls $(MODEL_RECORDS)/fit_$*/spec/model/*/model.params > /dev/null || { cat $(MODEL_RECORDS)/fit_$*.log; exit 1; }
+	touch $@
+
+model-linearity: $(MODEL_FITS:%=%/done)
+	tclsh tcl/model_records.tcl linearity doc/model model-linearity $(MODEL_FITS)
+
+model-transfer: $(MODEL_FITS:%=%/done)
+	tclsh tcl/model_records.tcl transfer doc/model model-transfer $(MODEL_FITS)
+
+$(MODEL_RECORDS)/spread/done: | all
+	@mkdir -p $(MODEL_RECORDS)
+	signoff sim signoff/karis.toml model --corner tt --samples $(MODEL_SEEDS) --at transistors=0 -j 2 \
+	  --out $(MODEL_RECORDS)/spread > $(MODEL_RECORDS)/spread.log 2>&1 || true
+	[ $$(ls $(MODEL_RECORDS)/spread/spec/model/*/model.params | wc -l) -eq $(MODEL_SEEDS) ] || { cat $(MODEL_RECORDS)/spread.log; exit 1; }
+	touch $@
+
+model-spread: $(MODEL_RECORDS)/spread/done
+	tclsh tcl/model_records.tcl spread doc/model model-spread $(MODEL_RECORDS)/spread
