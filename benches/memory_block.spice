@@ -1,5 +1,7 @@
 memory block alone: write and read-back linearity over the stored range
 * PATTERN
+* The pattern runs twice and is read in the second pass, slots 5 to 9. Read straight after
+* the operating point, the first slot carries a start-up error of 0.1 to 0.3% of full scale.
 * slot  I_rst/N  (I_rst-I_ph)/N  (I_rst-I_ref)/N   uA
 * 0     26       -0.32           16
 * 1     26       18.4            16
@@ -14,16 +16,16 @@ ibm src ibm 10u
 rbm src ibm 1meg
 
 * CONVEYOR Z OUTPUT MODEL
-iz 0 in pwl(0n 26u 1n 26u 600n 26u 2100n 26.32u 2150n 26.32u 2170n 10u 2950n 10u 2970n 26u 4000n 26u 4001n 26u 4600n 26u 6100n 7.6u 6150n 7.6u 6170n 10u 6950n 10u 6970n 26u 8000n 26u 8001n 20u 8600n 20u 10100n 19.2u 10150n 19.2u 10170n 10u 10950n 10u 10970n 20u 12000n 20u 12001n 24u 12600n 24u 14100n 16u 14150n 16u 14170n 5.6u 14950n 5.6u 14970n 24u 16000n 24u 16001n 18u 16600n 18u 18100n 6u 18150n 6u 18170n 12u 18950n 12u 18970n 18u 20000n 18u)
+iz 0 in pwl(0n 26u 1n 26u 600n 26u 2100n 26.32u 2150n 26.32u 2170n 10u 2950n 10u 2970n 26u 4000n 26u 4001n 26u 4600n 26u 6100n 7.6u 6150n 7.6u 6170n 10u 6950n 10u 6970n 26u 8000n 26u 8001n 20u 8600n 20u 10100n 19.2u 10150n 19.2u 10170n 10u 10950n 10u 10970n 20u 12000n 20u 12001n 24u 12600n 24u 14100n 16u 14150n 16u 14170n 5.6u 14950n 5.6u 14970n 24u 16000n 24u 16001n 18u 16600n 18u 18100n 6u 18150n 6u 18170n 12u 18950n 12u 18970n 18u 20000n 18u 20001n 26u 20600n 26u 22100n 26.32u 22150n 26.32u 22170n 10u 22950n 10u 22970n 26u 24000n 26u 24001n 26u 24600n 26u 26100n 7.6u 26150n 7.6u 26170n 10u 26950n 10u 26970n 26u 28000n 26u 28001n 20u 28600n 20u 30100n 19.2u 30150n 19.2u 30170n 10u 30950n 10u 30970n 20u 32000n 20u 32001n 24u 32600n 24u 34100n 16u 34150n 16u 34170n 5.6u 34950n 5.6u 34970n 24u 36000n 24u 36001n 18u 36600n 18u 38100n 6u 38150n 6u 38170n 12u 38950n 12u 38970n 18u 40000n 18u)
 rz in 0 10meg
 cz in 0 0.2p
 
 * SEQUENCER PHASES
 * A tracks from the start, so the operating point is the working one of slot 0.
-vsa sa_src 0 pwl(0n {vdd} 550n {vdd} 551n 0 2900n 0 2901n {vdd} 4550n {vdd} 4551n 0 6900n 0 6901n {vdd} 8550n {vdd} 8551n 0 10900n 0 10901n {vdd} 12550n {vdd} 12551n 0 14900n 0 14901n {vdd} 16550n {vdd} 16551n 0 18900n 0 18901n {vdd} 20000n {vdd} 20001n 0)
-vsb sb_src 0 pwl(0n 0 550n 0 551n {vdd} 2100n {vdd} 2101n 0 4550n 0 4551n {vdd} 6100n {vdd} 6101n 0 8550n 0 8551n {vdd} 10100n {vdd} 10101n 0 12550n 0 12551n {vdd} 14100n {vdd} 14101n 0 16550n 0 16551n {vdd} 18100n {vdd} 18101n 0)
-vsc sc_src 0 pwl(0n 0 2100n 0 2101n {vdd} 2900n {vdd} 2901n 0 6100n 0 6101n {vdd} 6900n {vdd} 6901n 0 10100n 0 10101n {vdd} 10900n {vdd} 10901n 0 14100n 0 14101n {vdd} 14900n {vdd} 14901n 0 18100n 0 18101n {vdd} 18900n {vdd} 18901n 0)
-voe oe_src 0 pwl(0n 0 3000n 0 3001n {vdd} 4000n {vdd} 4001n 0 7000n 0 7001n {vdd} 8000n {vdd} 8001n 0 11000n 0 11001n {vdd} 12000n {vdd} 12001n 0 15000n 0 15001n {vdd} 16000n {vdd} 16001n 0 19000n 0 19001n {vdd} 20000n {vdd} 20001n 0)
+vsa sa_src 0 pwl(0n {vdd} 550n {vdd} 551n 0 2900n 0 2901n {vdd} 4550n {vdd} 4551n 0 6900n 0 6901n {vdd} 8550n {vdd} 8551n 0 10900n 0 10901n {vdd} 12550n {vdd} 12551n 0 14900n 0 14901n {vdd} 16550n {vdd} 16551n 0 18900n 0 18901n {vdd} 20000n {vdd} 20001n {vdd} 20550n {vdd} 20551n 0 22900n 0 22901n {vdd} 24550n {vdd} 24551n 0 26900n 0 26901n {vdd} 28550n {vdd} 28551n 0 30900n 0 30901n {vdd} 32550n {vdd} 32551n 0 34900n 0 34901n {vdd} 36550n {vdd} 36551n 0 38900n 0 38901n {vdd} 40000n {vdd})
+vsb sb_src 0 pwl(0n 0 550n 0 551n {vdd} 2100n {vdd} 2101n 0 4550n 0 4551n {vdd} 6100n {vdd} 6101n 0 8550n 0 8551n {vdd} 10100n {vdd} 10101n 0 12550n 0 12551n {vdd} 14100n {vdd} 14101n 0 16550n 0 16551n {vdd} 18100n {vdd} 18101n 0 20001n 0 20550n 0 20551n {vdd} 22100n {vdd} 22101n 0 24550n 0 24551n {vdd} 26100n {vdd} 26101n 0 28550n 0 28551n {vdd} 30100n {vdd} 30101n 0 32550n 0 32551n {vdd} 34100n {vdd} 34101n 0 36550n 0 36551n {vdd} 38100n {vdd} 38101n 0)
+vsc sc_src 0 pwl(0n 0 2100n 0 2101n {vdd} 2900n {vdd} 2901n 0 6100n 0 6101n {vdd} 6900n {vdd} 6901n 0 10100n 0 10101n {vdd} 10900n {vdd} 10901n 0 14100n 0 14101n {vdd} 14900n {vdd} 14901n 0 18100n 0 18101n {vdd} 18900n {vdd} 18901n 0 20001n 0 22100n 0 22101n {vdd} 22900n {vdd} 22901n 0 26100n 0 26101n {vdd} 26900n {vdd} 26901n 0 30100n 0 30101n {vdd} 30900n {vdd} 30901n 0 34100n 0 34101n {vdd} 34900n {vdd} 34901n 0 38100n 0 38101n {vdd} 38900n {vdd} 38901n 0)
+voe oe_src 0 pwl(0n 0 3000n 0 3001n {vdd} 4000n {vdd} 4001n 0 7000n 0 7001n {vdd} 8000n {vdd} 8001n 0 11000n 0 11001n {vdd} 12000n {vdd} 12001n 0 15000n 0 15001n {vdd} 16000n {vdd} 16001n 0 19000n 0 19001n {vdd} 20000n {vdd} 20001n 0 23000n 0 23001n {vdd} 24000n {vdd} 24001n 0 27000n 0 27001n {vdd} 28000n {vdd} 28001n 0 31000n 0 31001n {vdd} 32000n {vdd} 32001n 0 35000n 0 35001n {vdd} 36000n {vdd} 36001n 0 39000n 0 39001n {vdd} 40000n {vdd})
 rsa sa_src sa 100
 rsb sb_src sb 100
 rsc sc_src sc 100
@@ -41,7 +43,7 @@ xdut vdd 0 in num den sa sb sc oe ibm in cd cd karis_memories
 
 .control
 save v(in) i(vnum) i(vden) xdut.g_a
-tran 1n 20000n
+tran 1n 40000n
 
 * A must track at the end of its first phase, with IN inside the conveyor's range.
 meas tran in_start find v(in) at=540n
@@ -55,17 +57,17 @@ if abs(in_start - gate_start) < 10m
   end
 end
 
-* READ-BACK AT THE END OF EACH OUTPUT PHASE
-meas tran num0 avg i(vnum) from=3800n to=3975n
-meas tran den0 avg i(vden) from=3800n to=3975n
-meas tran num1 avg i(vnum) from=7800n to=7975n
-meas tran den1 avg i(vden) from=7800n to=7975n
-meas tran num2 avg i(vnum) from=11800n to=11975n
-meas tran den2 avg i(vden) from=11800n to=11975n
-meas tran num3 avg i(vnum) from=15800n to=15975n
-meas tran den3 avg i(vden) from=15800n to=15975n
-meas tran num4 avg i(vnum) from=19800n to=19975n
-meas tran den4 avg i(vden) from=19800n to=19975n
+* READ-BACK AT THE END OF EACH OUTPUT PHASE OF THE SECOND PASS
+meas tran num0 avg i(vnum) from=23800n to=23975n
+meas tran den0 avg i(vden) from=23800n to=23975n
+meas tran num1 avg i(vnum) from=27800n to=27975n
+meas tran den1 avg i(vden) from=27800n to=27975n
+meas tran num2 avg i(vnum) from=31800n to=31975n
+meas tran den2 avg i(vden) from=31800n to=31975n
+meas tran num3 avg i(vnum) from=35800n to=35975n
+meas tran den3 avg i(vden) from=35800n to=35975n
+meas tran num4 avg i(vnum) from=39800n to=39975n
+meas tran den4 avg i(vden) from=39800n to=39975n
 let found = 0
 let found = found + 1 + 0*num0 + 1 + 0*den0
 let found = found + 1 + 0*num1 + 1 + 0*den1

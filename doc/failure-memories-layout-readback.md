@@ -28,4 +28,4 @@ The ff_hot column comes from build/memories_layout/final_ext_ff_hot, drawn befor
 
 ## Later attempts
 
-Three more attempts on copies of the extraction are recorded in the note on the hot read-back offset: phase drivers twice as wide (0.163% at tt, 0.110% at ff_hot), half-size p dummies (0.164%, 0.251%), and the n half of the switch alone with n dummies of W 1.0 to 1.4 (0.129% to 0.145% at tt, 0.140% to 0.146% at ff_hot). Wider drivers take the ff_hot figure to the row but push tt further from it, and none meets 0.1% at both, so the drawing is unchanged and the row stays pending.
+Fifteen more attempts on copies of the extraction are recorded in the note on the hot read-back offset. They show that the bench's first slot is read before the memories have settled, that most of the remaining bow comes from A's held gate coupling to IN rather than from B's and C's own terminals, and that the n half of the switch alone breaks at ss_cold. None meets 0.1% at all three corners as drawn, so the drawing is unchanged and the row stays pending.

@@ -2,27 +2,39 @@
 
 ## What failed
 
-The lane without light in the extremes frame reads 1.21% of full scale at ff_hot on the drawn channel, against 0.5% for the row zero_input (0.15% at tt, 0.14% at ss_cold; .ci/run of afd3d8b). The same frame with every block from its schematic gives 1.44% (`signoff sim signoff/karis.toml frame --corner ff_hot --at extremes=1 --schematic`, build/zi/sch_ff), so the drawing is not the cause. At the ff process with 27 C the drawn channel gives 0.17% (build/zi/ext_ff27), so the offset comes with temperature.
+The lane without light in the extremes frame reads 1.21% of full scale at ff_hot on the drawn channel, against 0.5% for the row zero_input (0.15% at tt, 0.14% at ss_cold; .ci/run of afd3d8b). The same frame with every block from its schematic gives 1.44% (`signoff sim signoff/karis.toml frame --corner ff_hot --at extremes=1 --schematic`, build/zi/sch_ff), so the drawing is not the cause. At the ff process with 27 C the drawn channel gives 0.17% (build/zi/ext_ff27), so the offset comes with temperature. The divider reads 0.06% at zero input at ff_hot (divider_transfer, build/memfix/div), so it is not the divider.
 
-## Cause
+The memories' own bench shows an offset of the same size. In memory_block the read-back of NUM at -2% of full scale is off by -0.16% of full scale at tt and -1.06% at ff_hot (drawn memories, build/memfix/base_mem), and the bench's read-back bow (the row memory_readback_inl) is 0.142, 0.111 and 0.245% at tt, ss_cold and ff_hot against 0.1%.
 
-The memories' own bench shows the same offset. In memory_block the read-back of NUM at -2% of full scale is off by -0.16% of full scale at tt and -1.07% at ff_hot (drawn memories, .ci/run of b762bb2), about the channel's zero-input figure with the sign of the read-back. Droop is not it: the settling bench prints 0.009%/us at ff_hot. The temperature term follows the p halves of the sampling switches: with the p switch and its dummy taken out, the offset moves by 0.14 points of full scale from tt to ff_hot instead of 0.91 (attempts below). The p dummy is 0.4 of its switch, set from the charge split at tt, and that split does not hold hot.
+## What the attempts show
 
-## Attempts
+The attempts below edit copies of the drawn memories' extraction and rerun ngspice with signoff's own start-up file. Earlier hand reruns used a start-up file that set only num_threads and so lost signoff's `set ngbehavior=hsa`; those figures (build/zi/drv, build/zi/mem_*) are not used here. Without that setting the unmodified channel extraction reads 2.83% at ff_hot, which also accounts for the 2.78% of the hand run with wider phase drivers (build/zi/ch_drv2).
 
-Each attempt edits a copy of the drawn memories' extraction in the memory_block run of b762bb2 and reruns ngspice on it (build/zi). The offset is the NUM read-back error at -2%, over full scale.
+- memory_block reads its first slot straight after the operating point, and DEN, which stores the same difference in its first two slots, reads back 0.12 points (tt) and 0.30 points (ff_hot) apart. With the pattern run twice and read in the second pass ("warm-up") both agree within 0.02 points and the ff_hot bow falls from 0.245 to 0.141%. memory_block now runs the pattern twice and reads the second pass (0.134, 0.111 and 0.141% as drawn, build/memfix/warm_mem).
+- In the second pass NUM carries nearly all of the bow. About 0.055 points of it is B's tracking lag, since the bench holds its ramp flat after SB and B is still settling when it opens. Most of the rest is A's held gate coupling to IN (1.39 fF to LOOP_S), because IN follows B's gate while A holds. Without that coupling the bow is 0.074, 0.055 and 0.095%. The coupling of B and C to their own terminals matters much less than first thought.
+- The n half of the sampling switch alone breaks at ss_cold (2.5% bow, with read-backs that drift from slot to slot), so the p half stays.
+- Without the phase-line wiring load the block's offset moves by only 0.18 points from tt to ff_hot instead of 0.90, but in the channel the lane without light still reads 1.17% at ff_hot. Without A's coupling to IN it reads 1.25%. The channel's hot zero offset therefore does not come mainly from these memory terms, and its cause is still open.
 
-| Attempt | Offset, tt | Offset, ff_hot | Read-back INL, tt | Read-back INL, ff_hot |
-|---|---|---|---|---|
-| as drawn | -0.16% | -1.07% | 0.142% | 0.245% |
-| phase drivers twice as wide (build/zi/drv) | -0.95% | -0.65% | 0.163% | 0.110% |
-| p dummies at half size, W 1.0 (build/zi/mem_pd10_*) | -0.30% | -1.14% | 0.164% | 0.251% |
-| n half alone, p switch and p dummy removed (build/zi/mem_nonly_*) | -0.45% | -0.59% | 0.145% | 0.140% |
-| n half alone, n dummy W 1.2 (build/zi/mem_n1.2_*) | -0.42% | -0.61% | 0.137% | 0.143% |
-| n half alone, n dummy W 1.4 (build/zi/mem_n1.4_*) | -0.39% | -0.64% | 0.129% | 0.146% |
-
-Faster edges and the n half alone both cut the hot offset, but each moves the tt offset the other way, and the n dummy moves the offset by only about 0.03% for each 0.2 um. The driver change was also tried on a copy of the flat channel extraction at ff_hot, where the lane without light read 2.78% (build/zi/ch_drv2); we have not explained the difference from the block figure. None of these brings both corners under 0.5%, so nothing was changed in the schematic or the layout. The row stays in signoff/pending with its best figure.
+| Attempt | Offset, tt | Offset, ff_hot | Read-back INL, tt / ss_cold / ff_hot |
+|---|---|---|---|
+| as drawn, bench as committed (build/memfix/x/base) | -0.16% | -1.06% | 0.142 / 0.111 / 0.245% |
+| as drawn, warm-up (build/memfix/x/base2) | -0.05% | -0.77% | 0.134 / 0.111 / 0.141% |
+| as drawn, warm-up, ramp ending 600 ns before SB (build/memfix/x/base2e) | -0.05% | -0.77% | 0.080 / - / 0.085% |
+| as drawn, warm-up, ramp going on 50 ns past SB (build/memfix/x/base2c) | -0.06% | -0.78% | 0.172 / - / 0.174% |
+| n half alone, warm-up (build/memfix/x/nonly2) | -0.42% | -0.65% | 0.144 / 2.46 / 0.144% |
+| without g_b to t_b and g_c to t_c, warm-up (build/memfix/x/e1) | -0.16% | -0.88% | 0.141 / - / 0.147% |
+| without g_a to LOOP_S (IN), warm-up (build/memfix/x/e2) | +0.20% | -0.53% | 0.074 / 0.055 / 0.095% |
+| g to far terminal cut to 0.55 fF in all three cells, warm-up (build/memfix/x/e4) | +0.03% | -0.70% | 0.102 / - / 0.117% |
+| n half alone and without g_a to LOOP_S, warm-up (build/memfix/x/e2n) | -0.18% | -0.42% | 0.083 / 2.88 / 0.098% |
+| n half alone, g_a to LOOP_S 0.3 fF, warm-up (build/memfix/x/e6) | -0.23% | -0.47% | 0.096 / - / 0.108% |
+| phase lines without their wiring load, bench as committed (build/memfix/x/c2) | -0.36% | -0.54% | 0.109 / 0.104 / 0.120% |
+| phase lines without their wiring load, warm-up (build/memfix/x/c2w) | -0.38% | -0.67% | 0.110 / 0.105 / 0.128% |
+| channel frame, extremes, ff_hot, as drawn rerun by hand (build/memfix/x/ch_base_ff) | zero_out 1.21% | | function 1.64% |
+| channel frame, ff_hot, without g_a to IN (build/memfix/x/ch_e2_ff) | zero_out 1.25% | | function 1.62% |
+| channel frame, ff_hot, phase lines without wiring load (build/memfix/x/ch_c2_ff) | zero_out 1.17% | | function 1.57% |
 
 ## Still open
 
-An n-only switch takes away most of the temperature term, and what is left is a steady offset of about -0.4% to -0.6%. At tt its step on B's held gate at the opening is 0.09 mV against 0.24 mV with both halves, but B's gate ends its tracking 0.5 mV higher (0.83165 V against 0.83115 V just before SB falls, build/zi/probe_nonly and build/zi/probe_base), which accounts for the larger read-back error there. The n half alone has the higher on-resistance, so B's loop has not settled to the same point by the end of the integration; we have not yet checked that by a longer tracking time. One way to cancel it is a cell A that differs from B and C, which the common-centroid drawing of three equal cells does not provide.
+- A sampling switch in a T, whose middle node is clamped while the cell holds, would keep A's held gate from seeing IN and fits the bow figures above. It has not been drawn.
+- The channel's zero offset at ff_hot needs its own search, outside the memories' block terms above.
+- Nothing was changed in the schematic or the layout, and both rows stay in signoff/pending with their best figures.
