@@ -260,7 +260,7 @@ $(MODEL_RECORDS)/spread/done: | all
 	@mkdir -p $(MODEL_RECORDS)
 	signoff sim signoff/karis.toml model --corner tt --samples $(MODEL_SEEDS) --at transistors=0 -j 2 \
 	  --out $(MODEL_RECORDS)/spread > $(MODEL_RECORDS)/spread.log 2>&1 || true
-	[ $$(ls $(MODEL_RECORDS)/spread/spec/model/*/model.params | wc -l) -eq $(MODEL_SEEDS) ] || { cat $(MODEL_RECORDS)/spread.log; exit 1; }
+	[ $$(ls $(MODEL_RECORDS)/spread/spec/model/*_sample_*/model.params | wc -l) -eq $(MODEL_SEEDS) ] || { cat $(MODEL_RECORDS)/spread.log; exit 1; }
 	touch $@
 
 model-spread: $(MODEL_RECORDS)/spread/done

@@ -121,8 +121,10 @@ proc spread {output target runs} {
     set csv "# seed,range,lane_dev_pct,offset_only_dev_pct\n"
     set deviations [dict create]
     foreach run $runs {
+        # signoff sim runs the nominal point beside the samples; only the samples count here.
         foreach parameters [parameter_files $run] {
             lassign [point_corner $parameters] corner seed
+            if {$seed eq "none"} continue
             set image [model_image $parameters]
             foreach wide {0 1} range {narrow wide} {
                 set row [list $seed $range]
