@@ -116,7 +116,8 @@ proc memory {cell x y nets} {
     set p_cy [expr {$y + 2.0}]
     set p_bar [expr {$y - 0.32}]
     place_at MPC$cell sky130_fd_pr__pfet_01v8 [expr {$x + 0.7}] $p_cy {w 4 l 0.5 nf 13 guard 0 topc 0}
-    place_at MPA$cell sky130_fd_pr__pfet_01v8 [expr {$x + 13.8}] $p_cy {w 4 l 4 nf 1 guard 0 topc 0}
+    # MPA is half a unit (W 2), its foot level with MPC's so that its gate contact is on the bar
+    place_at MPA$cell sky130_fd_pr__pfet_01v8 [expr {$x + 13.8}] [expr {$p_cy - 1.0}] {w 2 l 4 nf 1 guard 0 topc 0}
     if {$net(tg)} {
         place_at MPI$cell sky130_fd_pr__pfet_01v8 [expr {$x + 19.2}] [expr {$y + 1.0}] {w 2 l 0.15 nf 1 guard 0 topc 0}
         place_at MPO$cell sky130_fd_pr__pfet_01v8 [expr {$x + 20.7}] $p_cy {w 4 l 0.15 nf 1 guard 0 topc 0}
@@ -142,7 +143,7 @@ proc memory {cell x y nets} {
     # MPA: VDD up to the tap, c on its drain, VBP on its gate
     tie MPA$cell 0 $ntap_y
     set c_p [stripe MPA$cell 1]
-    via1 $c_p [expr {$y + 3.2}]
+    via1 $c_p [expr {$y + 1.8}]
     set pin(VBP,$cell) $dev(MPA$cell,cx)
     via1 $pin(VBP,$cell) $p_bar
 
@@ -151,22 +152,24 @@ proc memory {cell x y nets} {
     set n_top [expr {$y + 19.3}]
     set n_bar [expr {$n_top + 0.275}]
     ptap [expr {$x + 0.4}] [expr {$x + 22.2}] $ptap_y
-    foreach {name device dx w l} [list \
-        M1 nfet_01v8_lvt 0.8 6 4 \
-        M2 nfet_01v8_lvt 6.0 10 0.5 \
-        M3 nfet_01v8_lvt 7.9 5 1] {
+    # M3 is two fingers of 10 um at L 0.5 (W/L 40), on half the load current of MPA, deep
+    # enough in weak inversion to hold the memory drain near 0.36 V at ff_hot.
+    foreach {name device dx w l nf} [list \
+        M1 nfet_01v8_lvt 0.8 6 4 1 \
+        M2 nfet_01v8_lvt 6.0 10 0.5 1 \
+        M3 nfet_01v8_lvt 7.9 10 0.5 2] {
         place_at $name$cell sky130_fd_pr__$device [expr {$x + $dx}] [expr {$n_top - $w / 2.0}] \
-            [list w $w l $l nf 1 guard 0 botc 0]
+            [list w $w l $l nf $nf guard 0 botc 0]
     }
     tie M1$cell 0 $ptap_y
     tie M3$cell 0 $ptap_y
+    tie M3$cell 2 $ptap_y
     hbar metal1 [expr {$x + 0.85}] [expr {[gate M1$cell 0] + 1.95}] $n_bar 0.23
 
     # d: M1 drain to M2 source in metal1, then over to the M3 gate on metal2
     set d_y [expr {$n_top - 1.0}]
     hbar metal1 [stripe M1$cell 1] [stripe M2$cell 0] $d_y 0.26
-    set m3_gate $dev(M3$cell,cx)
-    via1 $m3_gate $n_bar
+    set m3_gate [gate_strap M3$cell top [gate M3$cell 0] $n_bar]
     via1 [stripe M2$cell 0] $d_y
     if {$net(d) eq "own"} {
         bus2 [stripe M2$cell 0] $m3_gate $d_y
@@ -178,12 +181,13 @@ proc memory {cell x y nets} {
     set m2_gate $dev(M2$cell,cx)
     via1 $m2_gate $n_bar
     riser2 $m2_gate $n_bar $c_y
+    # The M3 drain goes right to the stack and rises there, clear of the riser to the M3 gate.
     set c_x [stripe M3$cell 1]
     set c_low [expr {$n_top - 2.5}]
     via1 $c_x $c_low
-    riser2 $c_x $c_low $c_y
-    bus2 $m2_gate $c_x $c_y
     set c_stack [expr {$x + 11.9}]
+    riser2 $c_stack $c_low $c_y
+    bus2 $m2_gate $c_stack $c_y
     bus2 $c_x $c_stack $c_low
     stack24 $c_stack $c_low
     place CC$cell sky130_fd_pr__cap_mim_m3_1 [expr {$x + 13.9}] [expr {$y + 16.4}] {w 6 l 6}
@@ -191,7 +195,7 @@ proc memory {cell x y nets} {
     set cc_vss [expr {$x + 15.5}]
     stack12 $cc_vss [expr {$y + 6.8}]
     riser3 $cc_vss [expr {$y + 6.8}] [expr {$dev(CC$cell,bottom) + 0.1}]
-    riser2 $c_p [expr {$y + 3.2}] [expr {$y + 8.3}]
+    riser2 $c_p [expr {$y + 1.8}] [expr {$y + 8.3}]
     bus2 $c_p $c_stack [expr {$y + 8.3}]
     riser2 $c_stack [expr {$y + 8.3}] $c_low
 

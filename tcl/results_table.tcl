@@ -1,7 +1,9 @@
 #!/usr/bin/env tclsh
-# Usage: results_table.tcl RUN_FOLDER ... Prints the README's results table from the
+# Usage: results_table.tcl CONFIG RUN_FOLDER ... Prints the README's results table from the
 # spec/values.csv and report.json of sign-off runs, one column per corner, each cell giving
 # every run's value with the view it was simulated on. The last run's report gives the status.
+# CONFIG, the sign-off configuration that the runs share, tells which rows come from a bench
+# with no corners (the logic), whose figure is the same in every run and is shown once.
 
 package require csv
 package require json
@@ -16,6 +18,42 @@ proc read_file {path} {
     set text [read $channel]
     close $channel
     return $text
+}
+
+# Rows of a configuration and its includes whose bench runs with no corners. Only the keys
+# that this needs are read: include, and name, figure and no_corners in [[spec]] and [[bench]].
+proc logic_rows {config} {
+    set benches {}
+    set figures [dict create]
+    set files [list $config]
+    while {[llength $files] > 0} {
+        set files [lassign $files path]
+        set section ""
+        set name ""
+        foreach line [split [read_file $path] \n] {
+            set line [string trim $line]
+            if {[regexp {^\[\[(\w+)\]\]$} $line -> section]} {
+                set name ""
+            } elseif {[regexp {^\[} $line]} {
+                set section ""
+            } elseif {[regexp {^(\w+)\s*=\s*"([^"]*)"} $line -> key value]} {
+                switch -- $section/$key {
+                    /include {lappend files $value}
+                    spec/name - bench/name {set name $value}
+                    spec/figure {dict set figures $name [lindex [split $value .] 0]}
+                    bench/no_corners {lappend benches $name}
+                }
+            }
+        }
+    }
+    if {[dict size $figures] == 0} {
+        error "$config: no \[\[spec\]\] row with a figure"
+    }
+    set rows {}
+    dict for {row bench} $figures {
+        if {$bench in $benches} {lappend rows $row}
+    }
+    return $rows
 }
 
 # Signoff calls a whole-channel run "schematic" because the sequencer's kit buffers come
@@ -93,7 +131,8 @@ proc number {value} {
     return [format %.4g $value]
 }
 
-proc table {folders} {
+proc table {config folders} {
+    set logic [logic_rows $config]
     set runs {}
     foreach folder $folders {
         lappend runs [read_values $folder]
@@ -118,7 +157,13 @@ proc table {folders} {
             foreach values $runs {
                 if {[dict exists $values $key $corner]} {
                     lassign [dict get $values $key $corner] value view
-                    lappend parts "[number $value] $view"
+                    if {$row in $logic} {
+                        set view logic
+                    }
+                    set part "[number $value] $view"
+                    if {$view ne "logic" || $part ni $parts} {
+                        lappend parts $part
+                    }
                 }
             }
             lappend cells [join $parts " / "]
@@ -128,14 +173,17 @@ proc table {folders} {
     if {[string match {*ext\**} $lines]} {
         lappend lines "" "ext*: the whole channel from its extraction, the sequencer's kit buffers (sky130_fd_sc_hd__buf_2) from their SPICE netlist."
     }
+    if {[string match {* logic |*} $lines]} {
+        lappend lines "" "logic: a bench with no corners (the sequencer's RTL, model or routed flow), the same in every run and shown once."
+    }
     return [join $lines \n]
 }
 
 proc main {argv} {
-    if {[llength $argv] == 0} {
-        error "give one or more sign-off run folders"
+    if {[llength $argv] < 2} {
+        error "give the sign-off configuration and one or more sign-off run folders"
     }
-    puts [table $argv]
+    puts [table [lindex $argv 0] [lrange $argv 1 end]]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
