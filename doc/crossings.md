@@ -38,3 +38,17 @@ Runs: range and readout_sweep in build/crossings/range_final and build/integ/rs;
 - INL at x3 is 1.35% against 1.5% (linearity on the drawn lane, conveyor, divider and bias, build/crossings/lin_x3), a tenth of the limit. With capacitors low the upper levels take the node down to and below VRL, where the slow, cold readout leaves velocity saturation and its gm falls. The swing is fixed by the specification, so the remedy lies in the readout line itself (see doc/readout-line.md). It is not a sign-off corner, and a fifth corner would run every row there.
 - function_extremes at x3 is 2.85% and zero_input 0.34% in the same setup (build/crossings/frame_x3).
 - The drop difference of the two level switches is 0.54 mV at x1 and 0.42 mV at x4 against the 0.4 mV aimed for; its effect is about 0.03% of INL (doc/failure-lane-reset-pedestal.md).
+
+## After the memories' lower drain
+
+Commit 11239cf lowered the memories' drain (doc/failure-memories-zero-offset-hot.md), so the memories' benches and the extremes frame were run again at the four crossings, on the drawn cells' extractions (build/crossings/mem2026, configuration build/crossings/karis_crossings.toml):
+
+| Bench, figure | Limit | x1 | x2 | x3 | x4 |
+|---|---|---|---|---|---|
+| frame (extremes), zero_out_pct | at most 0.5 | 0.276 | 0.258 | 0.143 | 0.154 |
+| frame (extremes), error_pct | at most 5 | 0.82 | 1.85 | 2.72 | 1.72 |
+| frame (extremes), output_overshoot_pct | at most 1 | 0.19 | 0.19 | 0.24 | 0.26 |
+| memory_loop, phase_margin_deg | at least 60 | 79.1 | 76.2 | 68.4 | 78.4 |
+| memory_pattern, pattern_error_pct (printed) | | 1.51 | 1.74 | 0.54 | 1.05 |
+
+Every limit holds. memory_pattern, a printed figure with no limit, rose at the two hot crossings (1.09 and 1.11 before): it reads the memories in their first pass with NUM and DEN held at fixed voltages. Its cause was not separated; the loop amplifier's halved load current, which slows the cascode loop, is the change most likely to matter there. The frame, which reads NUM through the divider, improved at x3 (function_extremes 2.72% against 2.85%, zero_input 0.14% against 0.34%).
