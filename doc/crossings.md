@@ -51,4 +51,4 @@ Commit 11239cf lowered the memories' drain (doc/failure-memories-zero-offset-hot
 | memory_loop, phase_margin_deg | at least 60 | 79.1 | 76.2 | 68.4 | 78.4 |
 | memory_pattern, pattern_error_pct (printed) | | 1.51 | 1.74 | 0.54 | 1.05 |
 
-Every limit holds. memory_pattern, a printed figure with no limit, rose at the two hot crossings (1.09 and 1.11 before): it reads the memories in their first pass with NUM and DEN held at fixed voltages. Its cause was not separated; the loop amplifier's halved load current, which slows the cascode loop, is the change most likely to matter there. The frame, which reads NUM through the divider, improved at x3 (function_extremes 2.72% against 2.85%, zero_input 0.14% against 0.34%).
+Every limit holds. memory_pattern, a printed figure with no limit, rose at the two hot crossings (1.09 and 1.11 before): it reads the memories in their first pass with NUM and DEN held at fixed voltages. Its cause was not separated. The frame, which reads NUM through the divider, improved at x3 (function_extremes 2.72% against 2.85%, zero_input 0.14% against 0.34%).

@@ -47,7 +47,7 @@ Results with the chosen sizes, drawn memories and channel, DRC and LVS clean:
 | memory_stability, extraction | 77.5 deg | 70.6 deg | 76.4 deg | build/zh/e4loop |
 | memory_readback_inl, extraction | 0.146% | 0.108% | 0.164% | build/zh/e4mem |
 
-The read-back bow, below, is a little larger than before (0.134, 0.111 and 0.141%): MPA's smaller current slows the cascode loop and with it B's tracking. That row stays open.
+The read-back bow, below, is a little larger than before (0.134, 0.111 and 0.141%). The 40 um M3 on the full load current gave the same bow (0.146, 0.106 and 0.165%), so it follows the lower drain rather than MPA's current; how was not separated. That row stays open.
 
 # Memories: read-back bow (still open)
 
