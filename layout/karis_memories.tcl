@@ -153,7 +153,7 @@ proc memory {cell x y nets} {
     set n_bar [expr {$n_top + 0.275}]
     ptap [expr {$x + 0.4}] [expr {$x + 22.2}] $ptap_y
     # M3 is two fingers of 10 um at L 0.5 (W/L 40), on half the load current of MPA, deep
-    # enough in weak inversion to hold the memory drain near 0.36 V at ff_hot.
+    # enough in weak inversion to hold the memory drain near 0.32 V at ff_hot.
     foreach {name device dx w l nf} [list \
         M1 nfet_01v8_lvt 0.8 6 4 1 \
         M2 nfet_01v8_lvt 6.0 10 0.5 1 \

@@ -23,7 +23,7 @@ A lower memory drain, from a wider loop amplifier on less current, moves B's com
 - Its load MPA is half a unit (W 2 um, 1 uA).
 - Both changes are the same in A, B and C, which stay one drawing.
 
-At ff_hot the memory drain falls from 0.425 V to about 0.36 V.
+At ff_hot the memory drain falls from 0.425 V to 0.32 V (0.49 to 0.41 V at tt, 0.54 to 0.47 V at ss_cold; build/zh/probe_v4). With NUM at 0.35 V, B then reads back 0.08 uA (0.5% of full scale) high at ff_hot, against 1.5 uA before.
 
 Variants tried on copies of the schematic memories (build/zh/probe_v*, drain at ff_hot / tt / ss_cold) and in the frame at ff_hot on the schematic channel (build/zh/ch_s*):
 
@@ -31,8 +31,9 @@ Variants tried on copies of the schematic memories (build/zh/probe_v*, drain at 
 |---|---|---|
 | 5/1, 4/4 (as before) | 0.425 / 0.491 / 0.540 | 1.44% |
 | 10/0.5 (nf 2), 4/4 | 0.384 / 0.462 / 0.520 | not run |
+| 10/0.5 (nf 2), 2/4 | 0.356 / 0.440 / 0.499 | not run |
 | 20/0.5, 4/4 | 0.349 / 0.433 / 0.494 | 0.52% |
-| 20/0.5, 2/4 (chosen) | 0.356 / 0.440 / 0.499 | 0.33% |
+| 20/0.5, 2/4 (chosen) | 0.317 / 0.406 / 0.469 | 0.33% |
 | 40/0.5, 4/4 | not run | 0.28% |
 
 The 40 um M3 read 0.25% on the drawn channel (build/zh/e6f), but its gate loads the drain node. That cut the memory loop's phase margin on the extraction to 63 to 65 degrees (build/zh/e6loop), against 70.6 to 77.5 degrees for the chosen sizes (build/zh/e4loop; 70.8 to 80.7 before). Its read-back bow was no better (0.146, 0.106 and 0.165%, build/zh/e6mem).
