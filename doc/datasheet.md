@@ -44,19 +44,19 @@ cycle          0         10        20        30        40        50        60   
 SEL[n]         --------------------------------------------------------------------------------
 RSTH_N[n]      ____________-----------------------------------------------_____________________
 RSTL_N[n]      -------------------------------------------_______________----------------------
-SA             -----------_______________________________________________----------------------
+SA             -----------______________________________________________-----------------------
 SB             ___________-------------------------------______________________________________
-SC             __________________________________________----------------______________________
+SC             __________________________________________---------------_______________________
 OUT_EN         ____________________________________________________________--------------------
 STROBE         _______________________________________________________________________________-
 ```
 
 - SEL of the new lane rises half a cycle after the old lane's SEL falls, so two readouts never share the line.
 - A samples I_rst with the lane at VRH and opens at the end of cycle 10. The reset switch opens at cycle 12, and B opens 30 cycles (1.5 us) later, so a delay common to both edges cancels.
-- C samples I_ref with the lane at VRL and opens at the end of cycle 57, one cycle before the lane is reset again.
+- C samples I_ref with the lane at VRL and opens at the end of cycle 56, one cycle before the reference switch opens.
 - The ADC samples OUT at STROBE, at the end of the 1 us output phase.
 
-The first frame after reset carries a start-up error (0.2% to 0.55% of full scale in the first cut), so STROBE stays low through it and the benches read the second frame. With MODE = 1, C tracks only in lane 0's slot and every lane is divided by lane 0's reference; this mode shows the spread of offset subtraction alone and is not meant for operation.
+The first frame after reset carries a start-up error, so STROBE stays low through it and the benches read the second frame. With MODE = 1, C tracks only in lane 0's slot and every lane is divided by lane 0's reference; this mode shows the spread of offset subtraction alone and is not meant for operation.
 
 WIDE is a static pin. Every run here holds it through the whole run; a change in the middle of a frame was not simulated, so the frame in which it changes should be discarded.
 
