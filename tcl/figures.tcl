@@ -49,8 +49,8 @@ proc linearity_figures {samples} {
         lappend inputs $input
         lappend outputs [share $out $full_scale "level $level"]
     }
-    if {[llength $inputs] != 8} {
-        error "linearity needs eight levels, found [llength $inputs]"
+    if {[llength $inputs] != 12} {
+        error "linearity needs twelve levels, found [llength $inputs]"
     }
     print inl_pct [inl_pct $inputs $outputs 1.0]
 }

@@ -74,15 +74,15 @@ test settling-order "readings out of order fail" -body {
     lindex [run settling $path] 0
 } -result 1
 
-test linearity-levels "linearity with seven levels fails" -body {
+test linearity-levels "linearity with the eight mid levels alone fails" -body {
     set text ""
-    for {set level 0} {$level < 7} {incr level} { append text "input$level [expr {0.05 + $level * 0.9 / 7}]\nout$level [expr {0.05 + $level * 0.9 / 7}]\nfull_scale$level 1\n" }
+    for {set level 0} {$level < 8} {incr level} { append text "input$level [expr {0.05 + $level * 0.9 / 7}]\nout$level [expr {0.05 + $level * 0.9 / 7}]\nfull_scale$level 1\n" }
     lindex [run linearity [write_samples linearity_short.dat $text]] 0
 } -result 1
 test linearity-gain "outputs over their own full scale: a doubled I_FS with doubled outputs is still straight" -body {
     set text ""
-    for {set level 0} {$level < 8} {incr level} {
-        set input [expr {0.05 + $level * 0.9 / 7}]
+    for {set level 0} {$level < 12} {incr level} {
+        set input [expr {$level / 11.0}]
         set scale [expr {$level % 2 ? 2e-05 : 1e-05}]
         append text "input$level $input\nout$level [expr {$input * $scale}]\nfull_scale$level $scale\n"
     }
@@ -91,21 +91,32 @@ test linearity-gain "outputs over their own full scale: a doubled I_FS with doub
 } -result {0 1}
 test linearity-zero-scale "a level whose full scale reads zero fails" -body {
     set text ""
-    for {set level 0} {$level < 8} {incr level} {
-        set input [expr {0.05 + $level * 0.9 / 7}]
+    for {set level 0} {$level < 12} {incr level} {
+        set input [expr {$level / 11.0}]
         append text "input$level $input\nout$level [expr {$input * 1e-05}]\nfull_scale$level [expr {$level == 3 ? 0 : 1e-05}]\n"
     }
     lindex [run linearity [write_samples linearity_zero.dat $text]] 0
 } -result 1
 test linearity-straight "a straight channel has no INL" -body {
     set text ""
-    for {set level 0} {$level < 8} {incr level} {
-        set input [expr {0.05 + $level * 0.9 / 7}]
+    for {set level 0} {$level < 12} {incr level} {
+        set input [expr {$level / 11.0}]
         append text "input$level $input\nout$level [expr {$input * 1e-05 + 1e-07}]\nfull_scale$level 2e-05\n"
     }
     lassign [run linearity [write_samples linearity_straight.dat $text]] status output
     list $status [regexp -line {^inl_pct = [0-9.e-]+$} $output] [expr {[lindex [regexp -inline -line {^inl_pct = (\S+)$} $output] 1] < 1e-9}]
 } -result {0 1 1}
+
+test linearity-clipped-zero "a zero level held 3% up bends the fit over all twelve levels" -body {
+    set text ""
+    for {set level 0} {$level < 12} {incr level} {
+        set input [expr {$level / 11.0}]
+        set out [expr {$level == 0 ? 0.03e-05 : $input * 1e-05}]
+        append text "input$level $input\nout$level $out\nfull_scale$level 1e-05\n"
+    }
+    lassign [run linearity [write_samples linearity_clipped.dat $text]] status output
+    list $status [format %.4f [lindex [regexp -inline -line {^inl_pct = (\S+)$} $output] 1]]
+} -result {0 2.1426}
 
 test spread-known "lane 1 one percent high in mode 0, level in mode 1" -body {
     set text ""
