@@ -170,6 +170,18 @@ docs:
 	tclsh tcl/doc_tables.tcl splice README.md results build/doc/results.md
 	tclsh tcl/doc_tables.tcl splice README.md areas build/doc/areas.md
 
+# LINEARITY AT THE CROSSINGS
+# The linearity bench, 0 to 100% of full scale, at the twelve crossings of 1.62 and 1.98 V
+# with -20 and 105 C on each process, passives following the process. Too long for CI; its
+# table is in doc/crossings.md.
+.PHONY: linearity-crossings
+linearity-crossings: all
+	@mkdir -p build/crossings
+	signoff sim signoff/karis.toml linearity --corner tt,ss_cold,ff_hot --at vdd=1.62,1.98 --at temp=-20,105 \
+	  --samples 0 -j 8 --out build/crossings/linearity > build/crossings/linearity.log 2>&1 || true
+	@grep '^linearity .*inl_pct=' build/crossings/linearity.log
+	@test $$(grep -c '^linearity .*inl_pct=' build/crossings/linearity.log) -eq 12 || { echo "linearity-crossings: not every crossing gave inl_pct"; exit 1; }
+
 # RELTOL CONVERGENCE
 # The chain benches at tt with reltol 1e-4 beside the default 1e-3 (spread on its first two
 # mismatch samples, wide range). Run with make -j to have the benches side by side.

@@ -24,7 +24,8 @@ vibc ibc_src ibc 0
 * LINE AND Z LOAD
 * The bench sink stands for the selected lane's readout, held at {il} for the operating
 * points and stepped between the ends of the range in 20 ns for the transient. XS and DS
-* are tied as in the channel, and Z goes into a memory input held at 0.8 V.
+* are tied as in the channel, and Z goes into a memory input held at 0.6 or 0.9 V, the
+* ends of what IN takes while a cell samples.
 iline x 0 dc {il} pwl(0 100u 1u 100u 1.02u 260u 3u 260u 3.02u 100u)
 xline x 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
 vz z 0 0.8
@@ -46,9 +47,11 @@ set x_high = -10
 set z_low = 10
 set z_high = -10
 
+foreach level 0.6 0.9
 foreach il 100u 140u 180u 220u 260u
   alterparam il = $il
   reset
+  alter vz dc = $level
   op
 
 * OPERATING POINT CHECK
@@ -77,13 +80,15 @@ foreach il 100u 140u 180u 220u 260u
   set z_low = $&worst
   let worst = max(ratio, $z_high)
   set z_high = $&worst
-  echo "line $il: X - Y $&error mV, Z/X $&ratio"
+  echo "line $il, IN $level V: X - Y $&error mV, Z/X $&ratio"
   destroy all
+end
 end
 
 * LINE STEPS
 alterparam il = 100u
 reset
+alter vz dc = 0.8
 tran 2n 5u
 let excursion = abs(v(x) - v(vy))
 let x_step = 1000 * vecmax(excursion)

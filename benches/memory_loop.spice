@@ -32,15 +32,12 @@ iic 0 mc dc 0 ac 0
 
 xdut vdd 0 in num den sa sb sc oe ibm ls cd cg karis_memories
 
-* CELL A REPLICAS
-* Kit copies of M1a and its J source take the cell's terminal voltages through unity
-* VCVSs, so the working-point check reads the same on an extraction.
+* CELL A REPLICA
+* A kit copy of M1a takes the cell's terminal voltages through unity VCVSs, so the
+* working-point check reads the same on an extraction.
 ed_m1a d_m1a 0 cd 0 1
 eg_m1a g_m1a 0 xdut.g_a 0 1
 xrep_m1a d_m1a g_m1a 0 0 sky130_fd_pr__nfet_01v8_lvt L=4 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.0483 nrs=0.0483 sa=0 sb=0 sd=0 mult=1
-ed_mpja d_mpja 0 xdut.j_a 0 1
-eg_mpja g_mpja 0 xdut.vbj 0 1
-xrep_mpja d_mpja g_mpja vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=52 nf=13 ad=8.12 as=8.12 pd=60.06 ps=60.06 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1
 
 * WORKING POINT AT TT
 .nodeset v(xdut.vbp)=0.53 v(xdut.vbj)=0.53 v(xdut.vcp)=0.37 v(in)=0.95 v(xdut.g_a)=0.95
@@ -53,18 +50,19 @@ set ugf_min = 1e12
 set found = 0
 set checked = 0
 
-* Memory transistor from J less 18.4 uA to J plus 28.6 uA
-foreach iin -18.4u -10u 0 10u 20u 28.6u
+* A has no J, so its memory transistor carries the input alone. The sweep runs from 5 uA,
+* below the least that B or C holds (J less 1.15 times full scale), to 28.6 uA, 1.1 times
+* the largest line current over N, so it covers every cell's sampling loop.
+foreach iin 5u 8u 12u 17u 22u 28.6u
   alter iz dc = $iin
   alter @vis[acmag] = 0
   alter @iis[acmag] = 0
   alter @vic[acmag] = 0
   alter @iic[acmag] = 0
 
-  * The memory must carry J plus the input, with its sampling switch closed.
+  * The memory must carry the input, with its sampling switch closed.
   op
-  let expected = @m.xrep_mpja.msky130_fd_pr__pfet_01v8[id] + $iin
-  let miss = abs(@m.xrep_m1a.msky130_fd_pr__nfet_01v8_lvt[id] - expected)/expected
+  let miss = abs(@m.xrep_m1a.msky130_fd_pr__nfet_01v8_lvt[id] - $iin)/$iin
   let gap = abs(v(xdut.g_a) - v(in))
   if miss < 0.1
     if gap < 10m

@@ -1,7 +1,7 @@
 KARIS model block run: readout I(V) of each lane and the conveyor's transfer, line held by the conveyor
 .include "$SIGNOFF_HEADER"
 .include "$SIGNOFF_NETLIST"
-.param z_level=1.0 step=5m
+.param z_level=0.82 step=5m
 .csparam step={step}
 
 * SUPPLIES AND LEVELS

@@ -145,5 +145,10 @@ The plan for closing the corners, the layout and the model was reviewed the same
    * - N6
      - At zero input NUM's divider diode has almost no current, so NUM falls to 0.39 V at ff_hot, below B's output compliance (memory drain 0.425 V plus the cascode's V_DSAT). B's output error then feeds the diode, and the lane without light reads 1.21% at ff_hot. memory_block holds NUM at 0.75 V and never saw it.
      - high
-     - The cascode loop amplifier M3 is W/L 40 on half the load current, which lowers the memory drain to 0.32 V at ff_hot (doc/failure-memories-zero-offset-hot.md).
+     - The cascode loop amplifier M3 is W/L 40 on a reduced load current, which lowers the memory drain (0.29 V at ff_hot since N7; doc/failure-memories-zero-offset-hot.md).
      - zero_input (frame, extremes, every corner), memory_stability
+   * - N7
+     - A sampled 0.3 V above B on IN, so Z's output conductance made NUM negative at zero input and clipped the low end at 105 C.
+     - high
+     - A's J held off, so A samples at B's zero-input level.
+     - linearity, inl_hot_low_supply

@@ -116,8 +116,8 @@ proc memory {cell x y nets} {
     set p_cy [expr {$y + 2.0}]
     set p_bar [expr {$y - 0.32}]
     place_at MPC$cell sky130_fd_pr__pfet_01v8 [expr {$x + 0.7}] $p_cy {w 4 l 0.5 nf 13 guard 0 topc 0}
-    # MPA is half a unit (W 2), its foot level with MPC's so that its gate contact is on the bar
-    place_at MPA$cell sky130_fd_pr__pfet_01v8 [expr {$x + 13.8}] [expr {$p_cy - 1.0}] {w 2 l 4 nf 1 guard 0 topc 0}
+    # MPA is a quarter unit (W 1), its drain contact clear above the t bus
+    place_at MPA$cell sky130_fd_pr__pfet_01v8 [expr {$x + 13.8}] [expr {$p_cy - 1.0}] {w 1 l 4 nf 1 guard 0 topc 0}
     if {$net(tg)} {
         place_at MPI$cell sky130_fd_pr__pfet_01v8 [expr {$x + 19.2}] [expr {$y + 1.0}] {w 2 l 0.15 nf 1 guard 0 topc 0}
         place_at MPO$cell sky130_fd_pr__pfet_01v8 [expr {$x + 20.7}] $p_cy {w 4 l 0.15 nf 1 guard 0 topc 0}
@@ -143,8 +143,9 @@ proc memory {cell x y nets} {
     # MPA: VDD up to the tap, c on its drain, VBP on its gate
     tie MPA$cell 0 $ntap_y
     set c_p [stripe MPA$cell 1]
-    via1 $c_p [expr {$y + 1.8}]
+    via1 $c_p [expr {$y + 1.3}]
     set pin(VBP,$cell) $dev(MPA$cell,cx)
+    vbar metal1 $pin(VBP,$cell) $p_bar [gate_pad_y MPA$cell bottom] 0.23
     via1 $pin(VBP,$cell) $p_bar
 
     # NFET ROW
@@ -152,11 +153,12 @@ proc memory {cell x y nets} {
     set n_top [expr {$y + 19.3}]
     set n_bar [expr {$n_top + 0.275}]
     ptap [expr {$x + 0.4}] [expr {$x + 22.2}] $ptap_y
-    # M3 is two fingers of 10 um at L 0.5 (W/L 40), on half the load current of MPA, deep
-    # enough in weak inversion to hold the memory drain near 0.32 V at ff_hot.
+    # M3 is two fingers of 10 um at L 0.5 (W/L 40) on the quarter-unit load, deep enough in
+    # weak inversion to hold the memory drain near 0.29 V at ff_hot. M2 is short for a low
+    # V_DSAT, so the terminal keeps its current with NUM near 0.33 V.
     foreach {name device dx w l nf} [list \
         M1 nfet_01v8_lvt 0.8 6 4 1 \
-        M2 nfet_01v8_lvt 6.0 10 0.5 1 \
+        M2 nfet_01v8_lvt 6.0 10 0.25 1 \
         M3 nfet_01v8_lvt 7.9 10 0.5 2] {
         place_at $name$cell sky130_fd_pr__$device [expr {$x + $dx}] [expr {$n_top - $w / 2.0}] \
             [list w $w l $l nf $nf guard 0 botc 0]
@@ -178,9 +180,11 @@ proc memory {cell x y nets} {
 
     # c: M2 gate, M3 drain and MPA drain, into the top plate of CC
     set c_y [expr {$n_top + 1.0}]
+    # The short M2 brings its stripes close under the gate via, which sits a little high.
     set m2_gate $dev(M2$cell,cx)
-    via1 $m2_gate $n_bar
-    riser2 $m2_gate $n_bar $c_y
+    set m2_via [expr {$n_bar + 0.05}]
+    via1 $m2_gate $m2_via
+    riser2 $m2_gate $m2_via $c_y
     # The M3 drain goes right to the stack and rises there, clear of the riser to the M3 gate.
     set c_x [stripe M3$cell 1]
     set c_low [expr {$n_top - 2.5}]
@@ -195,7 +199,7 @@ proc memory {cell x y nets} {
     set cc_vss [expr {$x + 15.5}]
     stack12 $cc_vss [expr {$y + 6.8}]
     riser3 $cc_vss [expr {$y + 6.8}] [expr {$dev(CC$cell,bottom) + 0.1}]
-    riser2 $c_p [expr {$y + 1.8}] [expr {$y + 8.3}]
+    riser2 $c_p [expr {$y + 1.3}] [expr {$y + 8.3}]
     bus2 $c_p $c_stack [expr {$y + 8.3}]
     riser2 $c_stack [expr {$y + 8.3}] $c_low
 
@@ -220,10 +224,10 @@ proc memory {cell x y nets} {
     # contact of the second. The phase lines leave above the row, the switch source s
     # below it.
     set s_cy [expr {$y + 21.6}]
-    place MND$cell sky130_fd_pr__nfet_01v8_lvt [expr {$x + 0.8}] $s_cy {w 1 l 0.15 nf 1 guard 0}
+    place MND$cell sky130_fd_pr__nfet_01v8_lvt [expr {$x + 0.8}] $s_cy [list w $net(mnd) l 0.15 nf 1 guard 0]
     place MNS$cell sky130_fd_pr__nfet_01v8_lvt [expr {$x + 2.0}] $s_cy {w 1 l 0.15 nf 2 guard 0}
     place_at MPS$cell sky130_fd_pr__pfet_01v8_lvt [expr {$x + 4.3}] $s_cy {w 1 l 0.35 nf 2 guard 0 botc 0}
-    place_at MPD$cell sky130_fd_pr__pfet_01v8_lvt [expr {$x + 6.6}] $s_cy {w 0.8 l 0.35 nf 1 guard 0 botc 0}
+    place_at MPD$cell sky130_fd_pr__pfet_01v8_lvt [expr {$x + 6.6}] $s_cy [list w $net(mpd) l 0.35 nf 1 guard 0 botc 0]
     set island_left [expr {$x + 4.1}]
     set island_right [expr {$x + 9.4}]
     set tap_y [expr {$s_cy + 3.0}]
@@ -271,7 +275,7 @@ proc memory {cell x y nets} {
     via1 $ng1 $smp_y
     vbar metal1 $pd [gate_pad_y MPD$cell top] $smp_y 0.29
     via1 $pd $smp_y
-    vbar metal1 $nd [expr {$s_cy + 0.66}] $smpn_y 0.29
+    vbar metal1 $nd [expr {[gate_pad_y MND$cell top] - 0.115}] $smpn_y 0.29
     via1 $nd $smpn_y
     set ps_right [gate MPS$cell 1]
     hbar metal1 [expr {[gate MPS$cell 0] - 0.16}] [expr {$ps_right + 0.16}] [gate_pad_y MPS$cell top] 0.23
@@ -760,9 +764,10 @@ proc logic_c {x} {
     return $x
 }
 
-memory a [column_x 1] $core_y {tg 0 d port}
-memory b [column_x 2] $core_y {tg 1 d own}
-memory c [column_x 3] $core_y {tg 1 d own}
+# A opens onto IN while the next cell settles there, so its p dummy differs from B's and C's.
+memory a [column_x 1] $core_y {tg 0 d port mnd 1 mpd 1.3}
+memory b [column_x 2] $core_y {tg 1 d own mnd 1 mpd 0.8}
+memory c [column_x 3] $core_y {tg 1 d own mnd 1 mpd 0.8}
 
 set en_b_x {}
 set logic_left 12.0
@@ -790,8 +795,11 @@ foreach name {MPJDL MPJDR} {
     tie $name 1 $logic_ntap
     rect metal1 [expr {[stripe $name 0] - 0.115}] [expr {$jy + 3.7}] [expr {[stripe $name 2] + 0.115}] [expr {[gate_pad_y $name top] + 0.115}]
 }
+# A's J is held off, its gates on its first source stripe; B and C share VBJ.
 set vbj_y [gate_pad_y MPJa top]
-hbar metal1 [expr {[gate MPJa 0] - 0.2}] [expr {[gate MPJc 12] + 0.2}] $vbj_y 0.23
+hbar metal1 [expr {[stripe MPJa 0] - 0.115}] [expr {[gate MPJa 12] + 0.2}] $vbj_y 0.23
+rect metal1 [expr {[stripe MPJa 0] - 0.115}] [expr {$jy + 3.7}] [expr {[stripe MPJa 0] + 0.115}] [expr {$vbj_y + 0.115}]
+hbar metal1 [expr {[gate MPJb 0] - 0.2}] [expr {[gate MPJc 12] + 0.2}] $vbj_y 0.23
 foreach cell {a b c} {
     for {set k 1} {$k <= 13} {incr k 2} {via1 [stripe MPJ$cell $k] [expr {$jy + 2.0}]}
     bus2 [stripe MPJ$cell 1] [stripe MPJ$cell 13] [expr {$jy + 2.0}]

@@ -1,0 +1,48 @@
+# Memories: the low end clipped at hot corners
+
+## What failed
+
+With the linearity bench extended to 0 to 100% of full scale (levels at 0, 1 and 2% beside the eight from 5 to 95%), the wide-range INL on the channel extraction was 1.00, 1.05 and 1.46% at tt, ss_cold and ff_hot, and 2.29, 2.00 and 2.84% at tt, ss and ff with 105 C and 1.62 V (`signoff sim signoff/karis.toml linearity` on commit ad68071). At ff, 105 C, 1.62 V the lanes at 0, 1, 2 and 5% all read 0.03 to 0.04% of full scale. The numerator was negative at zero input, and the divider, which cannot follow it below zero, clipped the bottom 2 to 5% of the range. The eight levels from 5 to 95% sat just above that dead zone, and zero_input reads only the clipped output, so no row saw it.
+
+## Cause
+
+A sampled I_rst at a much higher input voltage than B and C sampled their currents, and the conveyor's Z output changes with that voltage.
+
+- IN is the gate-source voltage of whichever cell tracks. A carried J plus I_rst/N, about twice what B carries at zero input (J), so IN sat 0.30 V higher while A sampled: 1.13 V against 0.84 V at ff, 105 C, 1.62 V, and 0.63 V while C sampled (schematic channel, lanes at 0, 2, 10 and 100%).
+- The uncascoded Z output (the pfet M25 and the nfet sink M5) loses 1.5 to 5.5 uA per volt on IN at 260 to 290 uA on the line there (conveyor_block swept over IN on a scratch copy). A therefore stored a low reset current. NUM started at -5.9% of full scale, and DEN, sampled 0.5 V below A, read the same error larger, so the gain was 1.20.
+- Below zero NUM's divider diode starves, NUM falls to 0.30 V, B's cascode leaves saturation and B's current drops. That sets the flat 0.03 to 0.35% floor.
+
+## Fix
+
+A's J source is held off (its gates on VDD), so A sinks Z alone. At zero input A then samples at nearly the current (I_rst/N against J, 0.88 to 0.98 of it over the corners) and gate voltage of B, within 0.02 V at tt, ss_cold and ff_hot. Z's dependence on IN then cancels in NUM at zero input, and at full scale B and C sample at the same level, so the ratio is exact at both ends and only a small bend is left between them. The switch injection of A and B, now at the same current and gate voltage, cancels in NUM too.
+
+Three smaller changes set the zero-input output inside its row at every corner:
+
+- A's p dummy is 0.65 of its switch (W 1.3) instead of 0.4, because A opens onto IN while B starts to track there. This lowers A's injection most at ff_hot.
+- MPA is a quarter unit (0.5 uA), which lowers the memory drain to 0.29 V at ff_hot (0.39 V at tt, 0.45 V at ss_cold).
+- M2 is L 0.25 (W/L 40), so its V_DSAT is lower and B keeps its current with NUM near 0.33 V at zero input at ff_hot.
+
+A, B and C keep one cascode loop, so memory_loop, which opens A's loops, still covers B's and C's. The J row keeps A's J as a unit between B's and its dummy, so B and C are matched as before. The supply falls by about 25 uA.
+
+Figures on scratch copies of the schematic memories (frame with wide lanes at 0, 1, 2 and 100%, and the extremes frame for zero_input; the copies were not kept):
+
+| Change | zero_input tt / ss_cold / ff_hot |
+|---|---|
+| none (NUM below zero, output on its floor) | 0.13 / 0.13 / 0.31 |
+| A's J off | 0.27 / 0.33 / 0.61 |
+| and A's dummies p 1.2, n 1.1 | 0.24 / 0.34 / 0.54 |
+| and A's dummies p 1.3, n 1.2 | 0.26 / 0.40 / 0.54 |
+| and M2 W 20 in B and C | 0.27 / 0.41 / 0.49 |
+| and M2 W 20, MPA W 1 in B and C | 0.26 / 0.39 / 0.47 |
+| and M2 W 20, MPA W 1 in every cell | 0.26 / 0.38 / 0.43 |
+| and M2 L 0.25, MPA W 1 in every cell | not run / not run / 0.40 |
+
+Before A's J was turned off, a shorter M1 in A (L 2, W/L twice B's) was tried for the same purpose. It brought IN within 0.02 V too, but A then carried twice B's current with twice its gm, and its injection left 0.93% at zero input at ff_hot in the wide frame.
+
+The extraction with n dummy 1.2 read 0.35, 0.43 and 0.46%, closer to the limit than the schematic, so A's n dummy went back to half size (W 1). The design as drawn reads 0.26, 0.32 and 0.40% (channel extraction, `signoff sim signoff/karis.toml frame --at extremes=1`).
+
+## What is left
+
+- INL over 0 to 100% is the readout's and divider's bow, 0.8% high at mid scale and 0.8 to 1.0% low at 100%. At tt it is 1.02%, about as before.
+- The function row rose by about 0.8 points (2.8% at tt against 2.0%), since the Z error no longer offsets part of the chain's gain error.
+- The low end still bends by 0.1 to 0.3% below 2% input: B leaves its compliance as NUM falls toward 0.33 V at ff_hot.
