@@ -182,6 +182,16 @@ linearity-crossings: all
 	@grep '^linearity .*inl_pct=' build/crossings/linearity.log
 	@test $$(grep -c '^linearity .*inl_pct=' build/crossings/linearity.log) -eq 12 || { echo "linearity-crossings: not every crossing gave inl_pct"; exit 1; }
 
+# The extremes frame (lanes at 0, 115, 50 and 100% of narrow full scale) at the same twelve
+# crossings, for the input range at both ends.
+.PHONY: extremes-crossings
+extremes-crossings: all
+	@mkdir -p build/crossings
+	signoff sim signoff/karis.toml frame --corner tt,ss_cold,ff_hot --at vdd=1.62,1.98 --at temp=-20,105 --at extremes=1 \
+	  --samples 0 -j 8 --out build/crossings/extremes > build/crossings/extremes.log 2>&1 || true
+	@grep '^frame .*zero_out_pct=' build/crossings/extremes.log
+	@test $$(grep -c '^frame .*zero_out_pct=' build/crossings/extremes.log) -eq 12 || { echo "extremes-crossings: not every crossing gave zero_out_pct"; exit 1; }
+
 # RELTOL CONVERGENCE
 # The chain benches at tt with reltol 1e-4 beside the default 1e-3 (spread on its first two
 # mismatch samples, wide range). Run with make -j to have the benches side by side.

@@ -30,14 +30,14 @@ Every run goes through signoff's $SIGNOFF_HEADER and $SIGNOFF_NETLIST (the drawn
 
 | Deck | What it runs | Gives | s |
 |---|---|---|---|
-| benches/model_readout.spice | each lane's node swept from 1.0 to 1.52 V by a source, line held by the conveyor and bias, Z into 1.0 V | readout polynomial of each lane, conveyor gain and offset, VY | 4 |
+| benches/model_readout.spice | each lane's node swept from 1.0 to 1.52 V by a source, line held by the conveyor and bias, Z into 0.82 V, the level at which A samples | readout polynomial of each lane, conveyor gain and offset, VY | 4 |
 | benches/model_lane.spice | four lanes on each range, each with its own 20 Ohm levels, through a dark and a lit slot with the sequencer's timing | V_RH, ΔV_rel, C, I_d, R_rst, V_RL, R_ref of each lane and range | 21 |
 | benches/model_memory.spice | the memories fed by the conveyor (a source standing for the readout on the line), phases from the sequencer in d_cosim through its kit buffers, NUM and DEN into the divider; five stored differences from 5% to 115%, each by a ramp that passes it as SB falls and by a plateau | A's injection; B's and C's gain, offset and injection; B's bow; B's lag against the stored difference | 102 |
 | benches/model_divider.spice | bias and divider at the DEN that C delivers, NUM from 0 to 120% of it, OUT and FS into their loads | divider gain, exponent and bow, I_UNIT, I_FS | 2 |
 
 Notes on the fits:
 
-- Each cell's charge injection is its gate step at the opening over the tracked gate's slope against the stored value. What the read-back keeps beyond that is the cell's static gain and offset. Since the conveyor feeds the memories, its output conductance at the memories' own input voltages (IN sits 0.17 to 0.31 V lower while B tracks than while A does) lands in B's and C's offsets. An earlier fit with an ideal current source in front read 1% of full scale above the transistors at 5% input.
+- Each cell's charge injection is its gate step at the opening over the tracked gate's slope against the stored value. What the read-back keeps beyond that is the cell's static gain and offset. Since the conveyor feeds the memories, its output conductance at the memories' own input voltages lands in B's and C's gains and offsets. A has no J, so IN sits within 0.02 V of A's level while B tracks at zero input and up to 0.25 V lower while B tracks full scale or C tracks. An earlier fit with an ideal current source in front read 1% of full scale above the transistors at 5% input.
 - B's lag is the ramp against the plateau, taken back through B's transfer, over the ramp's slope, and fitted as lag times slope. It is counted from the time SB reaches the memories (3.0 ns after the clock edge at tt, measured in the same run), as the lanes' release is counted from the time their controls arrive. Counted from the clock edge, the model integrated 3 ns too long and read about 0.2% of the swing high.
 - The divider's output follows x^p with p a little below 1, because its two pairs sit on different source potentials. The fit searches p and fits G and b for each p, over NUM from 0.2% to 120% of DEN.
 
