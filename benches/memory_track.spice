@@ -22,12 +22,11 @@ rz in 0 10meg
 cz in 0 0.2p
 
 * SEQUENCER PHASES
-vsa sa_pwl 0 pwl(0n {vdd} 550n {vdd} 551n 0 2900n 0 2901n {vdd} 4550n {vdd} 4551n 0 6900n 0 6901n {vdd} 8550n {vdd} 8551n 0 10900n 0 10901n {vdd} 12550n {vdd} 12551n 0 14900n 0 14901n {vdd} 16550n {vdd} 16551n 0 18900n 0 18901n {vdd} 20550n {vdd} 20551n 0 22900n 0 22901n {vdd} 24550n {vdd} 24551n 0 26900n 0 26901n {vdd} 28550n {vdd} 28551n 0 30900n 0 30901n {vdd} 32550n {vdd} 32551n 0 34900n 0 34901n {vdd} 36550n {vdd} 36551n 0 38900n 0 38901n {vdd} 48000n {vdd} 48001n 0)
+vsa sa_src 0 pwl(0n {vdd} 550n {vdd} 551n 0 2900n 0 2901n {vdd} 4550n {vdd} 4551n 0 6900n 0 6901n {vdd} 8550n {vdd} 8551n 0 10900n 0 10901n {vdd} 12550n {vdd} 12551n 0 14900n 0 14901n {vdd} 16550n {vdd} 16551n 0 18900n 0 18901n {vdd} 20550n {vdd} 20551n 0 22900n 0 22901n {vdd} 24550n {vdd} 24551n 0 26900n 0 26901n {vdd} 28550n {vdd} 28551n 0 30900n 0 30901n {vdd} 32550n {vdd} 32551n 0 34900n 0 34901n {vdd} 36550n {vdd} 36551n 0 38900n 0 38901n {vdd} 48000n {vdd} 48001n 0)
 vsb sb_pwl 0 pwl(0n 0 550n 0 551n {vdd} 2100n {vdd} 2101n 0 4550n 0 4551n {vdd} 6100n {vdd} 6101n 0 8550n 0 8551n {vdd} 10100n {vdd} 10101n 0 12550n 0 12551n {vdd} 14100n {vdd} 14101n 0 16550n 0 16551n {vdd} 18100n {vdd} 18101n 0 20550n 0 20551n {vdd} 22100n {vdd} 22101n 0 24550n 0 24551n {vdd} 26100n {vdd} 26101n 0 28550n 0 28551n {vdd} 30100n {vdd} 30101n 0 32550n 0 32551n {vdd} 34100n {vdd} 34101n 0 36550n 0 36551n {vdd} 38100n {vdd} 38101n 0)
 vsc sc_src 0 pwl(0n 0 2100n 0 2101n {vdd} 2900n {vdd} 2901n 0 6100n 0 6101n {vdd} 6900n {vdd} 6901n 0 10100n 0 10101n {vdd} 10900n {vdd} 10901n 0 14100n 0 14101n {vdd} 14900n {vdd} 14901n 0 18100n 0 18101n {vdd} 18900n {vdd} 18901n 0 22100n 0 22101n {vdd} 22900n {vdd} 22901n 0 26100n 0 26101n {vdd} 26900n {vdd} 26901n 0 30100n 0 30101n {vdd} 30900n {vdd} 30901n 0 34100n 0 34101n {vdd} 34900n {vdd} 34901n 0 38100n 0 38101n {vdd} 38900n {vdd} 38901n 0)
 voe oe_src 0 pwl(0n 0 3000n 0 3001n {vdd} 3999n {vdd} 4000n 0 7000n 0 7001n {vdd} 7999n {vdd} 8000n 0 11000n 0 11001n {vdd} 11999n {vdd} 12000n 0 15000n 0 15001n {vdd} 15999n {vdd} 16000n 0 19000n 0 19001n {vdd} 19999n {vdd} 20000n 0 23000n 0 23001n {vdd} 23999n {vdd} 24000n 0 27000n 0 27001n {vdd} 27999n {vdd} 28000n 0 31000n 0 31001n {vdd} 31999n {vdd} 32000n 0 35000n 0 35001n {vdd} 35999n {vdd} 36000n 0 39000n 0 39001n {vdd} 39999n {vdd} 40000n 0)
 * For the terminal margin point B tracks beside A.
-vsa_force sa_src sa_pwl 0
 vsb_force sb_src sb_pwl {b_forced*vdd}
 rsa sa_src sa 100
 rsb sb_src sb 100
