@@ -52,3 +52,43 @@ Commit 11239cf lowered the memories' drain (doc/failure-memories-zero-offset-hot
 | memory_pattern, pattern_error_pct (printed) | | 1.51 | 1.74 | 0.54 | 1.05 |
 
 Every limit holds. memory_pattern, a printed figure with no limit, rose at the two hot crossings (1.09 and 1.11 before): it reads the memories in their first pass with NUM and DEN held at fixed voltages. Its cause was not separated. The frame, which reads NUM through the divider, improved at x3 (function_extremes 2.72% against 2.85%, zero_input 0.14% against 0.34%).
+
+## Linearity over 0 to 100% at the twelve crossings
+
+With A's J held off (doc/failure-memories-low-end-hot.md), the linearity bench ran at the twelve crossings of 1.62 and 1.98 V with -20 and 105 C on each process, passives following the process, on the channel extraction (`make linearity-crossings`, commit f78324d's design). Outputs at 0, 1 and 2% are in % of full scale, and the intercept is that of the best-fit line.
+
+| Process | Temperature | Supply | INL | Out at 0% | 1% | 2% | Intercept |
+|---|---|---|---|---|---|---|---|
+| tt | -20 C | 1.62 V | 0.79 | 0.18 | 0.80 | 1.82 | +0.18 |
+| tt | -20 C | 1.98 V | 1.02 | 0.27 | 1.23 | 2.29 | +0.70 |
+| tt | 105 C | 1.62 V | 0.68 | 0.52 | 1.24 | 2.23 | +0.61 |
+| tt | 105 C | 1.98 V | 0.99 | 0.70 | 1.60 | 2.65 | +1.16 |
+| ss | -20 C | 1.62 V | 0.82 | 0.34 | 1.17 | 2.09 | +0.65 |
+| ss | -20 C | 1.98 V | 1.05 | 0.53 | 1.49 | 2.45 | +1.15 |
+| ss | 105 C | 1.62 V | 0.61 | 0.99 | 1.79 | 2.67 | +1.28 |
+| ss | 105 C | 1.98 V | 1.01 | 1.15 | 2.04 | 2.98 | +1.82 |
+| ff | -20 C | 1.62 V | 0.81 | 0.17 | 0.54 | 1.68 | -0.10 |
+| ff | -20 C | 1.98 V | 0.97 | 0.20 | 1.16 | 2.32 | +0.47 |
+| ff | 105 C | 1.62 V | 0.59 | 0.33 | 0.73 | 1.76 | 0.00 |
+| ff | 105 C | 1.98 V | 0.85 | 0.42 | 1.19 | 2.35 | +0.57 |
+
+INL holds 1.5% everywhere, with 1.05% the worst (ss, -20 C, 1.98 V). The numerator's offset at zero input falls by about 0.5% of full scale from 1.98 to 1.62 V on every process, and ff is the lowest process. At ff with 1.62 V it reaches zero: the step from 0 to 1% reads 0.37 and 0.40% there against 1.0 to 1.1% from 1 to 2%, so the first 1% of the range is compressed. That case is open (signoff/pending).
+
+The extremes frame (lanes at 0, 115, 50 and 100% of narrow full scale) ran at the same twelve crossings (`make extremes-crossings`, same design). The lane at 115% keeps within 1.92% of its node ratio everywhere, so the top of the range does not clip.
+
+| Process | Temperature | Supply | error_pct (worst lane) | Lane at 115% | zero_out_pct | output_overshoot_pct |
+|---|---|---|---|---|---|---|
+| tt | -20 C | 1.62 V | 1.69 | 0.05 | 0.18 | 0.26 |
+| tt | -20 C | 1.98 V | 2.81 | 1.01 | 0.25 | 0.24 |
+| tt | 105 C | 1.62 V | 1.81 | 0.36 | 0.51 | 0.16 |
+| tt | 105 C | 1.98 V | 3.04 | 1.12 | 0.67 | 0.13 |
+| ss | -20 C | 1.62 V | 2.32 | 0.99 | 0.32 | 0.24 |
+| ss | -20 C | 1.98 V | 3.41 | 1.92 | 0.49 | 0.13 |
+| ss | 105 C | 1.62 V | 2.16 | 0.93 | 0.97 | 0.19 |
+| ss | 105 C | 1.98 V | 3.53 | 1.84 | 1.11 | 0.23 |
+| ff | -20 C | 1.62 V | 1.27 | 1.18 | 0.17 | 0.26 |
+| ff | -20 C | 1.98 V | 2.38 | 0.06 | 0.19 | 0.26 |
+| ff | 105 C | 1.62 V | 1.32 | 0.17 | 0.33 | 0.25 |
+| ff | 105 C | 1.98 V | 2.50 | 0.84 | 0.40 | 0.22 |
+
+zero_input is a row at tt, ss_cold and ff_hot only. At the hot crossings of tt and ss the lane without light reads 0.51 to 1.11%, because the numerator's offset at zero input rises with temperature and supply there (intercepts of +0.6 to +1.8% above).

@@ -46,3 +46,4 @@ The extraction with n dummy 1.2 read 0.35, 0.43 and 0.46%, closer to the limit t
 - INL over 0 to 100% is the readout's and divider's bow, 0.8% high at mid scale and 0.8 to 1.0% low at 100%. At tt it is 1.02%, about as before.
 - The function row rose by about 0.8 points (2.8% at tt against 2.0%), since the Z error no longer offsets part of the chain's gain error.
 - The low end still bends by 0.1 to 0.3% below 2% input: B leaves its compliance as NUM falls toward 0.33 V at ff_hot.
+- At ff with 1.62 V the numerator's offset at zero input is -0.10% (-20 C) and 0.00% (105 C), so the first 1% of the range is compressed there (doc/crossings.md, `make linearity-crossings`). The offset falls by about 0.5% of full scale from 1.98 to 1.62 V on every process. On the extraction A's gate steps by 0.65 mV at its opening at ff_hot and by 0.18 mV at ff, 105 C, 1.62 V, while B's steps by 1.1 and 1.3 mV, so A's injection carries the supply dependence. A's p dummy is the lever at hand, but it was not varied at 1.62 V, and a smaller one lifts zero_input at ff_hot, the other end of the window, toward its limit. This case is open in signoff/pending.

@@ -43,7 +43,7 @@ Notes on the fits:
 
 ## Parameters at tt
 
-From the model bench of the `.ci/run` of commit 11239cf (build/signoff/karis/spec/model/tt/model.params of that run). At mismatch sample 0 the four lanes' own parameters are equal, so lane 0 stands for all.
+From the model bench of the `.ci/run` of commit 6b2733b (build/signoff/karis/spec/model/tt/model.params of that run). At mismatch sample 0 the four lanes' own parameters are equal, so lane 0 stands for all.
 
 | Parameter | Name in the file | Block run | tt |
 |---|---|---|---|
@@ -55,14 +55,14 @@ From the model bench of the `.ci/run` of commit 11239cf (build/signoff/karis/spe
 | V_RL, narrow / wide | laneK_RANGE_reference_level | model_lane | 1.100003 / 1.100013 V |
 | R_ref, narrow / wide | laneK_RANGE_reference_resistance | model_lane | 1313 / 1314 Ohm |
 | c_0 to c_4 about 1.3 V | laneK_readout_c0 to c4 | model_readout | 170.85 uA, 416.66 uA/V, 41.88 uA/V², −166.84 uA/V³, 172.56 uA/V⁴ |
-| g_Z, o_Z | conveyor_gain, conveyor_offset | model_readout | 0.099957, −0.224 uA |
-| δ_A | memory_a_injection | model_memory | +0.110 uA |
-| g_B, β_B, o_B | memory_b_gain, memory_b_bow, memory_b_offset | model_memory | 0.98716, 397 /A, −0.315 uA |
-| i_B, s_B | memory_b_injection, memory_b_injection_slope | model_memory | −0.054 uA, −0.0016 |
-| τ_0, τ_1, τ_2 | memory_b_lag, memory_b_lag_slope, memory_b_lag_curvature | model_memory | −14.13 ns, 0.172 ns/uA, 0.0131 ns/uA² |
-| g_C, o_C | memory_c_gain, memory_c_offset | model_memory | 1.00390, −0.381 uA |
-| i_C, s_C | memory_c_injection, memory_c_injection_slope | model_memory | +0.136 uA, −0.0119 |
-| G, p, b | divider_gain, divider_exponent, divider_bow | model_divider | 1.01184, 0.97083, −0.00945 |
+| g_Z, o_Z | conveyor_gain, conveyor_offset | model_readout | 0.100572, −0.082 uA |
+| δ_A | memory_a_injection | model_memory | +0.071 uA |
+| g_B, β_B, o_B | memory_b_gain, memory_b_bow, memory_b_offset | model_memory | 0.98267, 389 /A, −0.002 uA |
+| i_B, s_B | memory_b_injection, memory_b_injection_slope | model_memory | −0.073 uA, −0.0016 |
+| τ_0, τ_1, τ_2 | memory_b_lag, memory_b_lag_slope, memory_b_lag_curvature | model_memory | −11.35 ns, −0.218 ns/uA, 0.0267 ns/uA² |
+| g_C, o_C | memory_c_gain, memory_c_offset | model_memory | 0.99570, −0.124 uA |
+| i_C, s_C | memory_c_injection, memory_c_injection_slope | model_memory | +0.134 uA, −0.0116 |
+| G, p, b | divider_gain, divider_exponent, divider_bow | model_divider | 1.01185, 0.97125, −0.00961 |
 | I_UNIT, I_FS | divider_unit_current, divider_full_scale_current | model_divider | 10.1803 uA, 10.1807 uA |
 
 The readout polynomial leaves 0.028% of the readout swing over 1.0 to 1.52 V, B's quadratic read-back 4 nA (0.03% of full scale), C's line 10 nA, B's lag fit 3 nA, and the divider fit 0.04% of UNIT (model_report.txt of the same run).
@@ -73,23 +73,23 @@ The bench "model" of signoff/karis.toml is `tclsh tcl/model_bench.tcl`. It runs 
 
 | Figure | What it is | tt | Row |
 |---|---|---|---|
-| max_error_pct | worst \|model − transistors\| at the 16 levels | 0.172 | model_agreement, at most 0.5 |
-| narrow_error_pct, wide_error_pct | the same per range | 0.172, 0.141 | |
-| inl_pct | the model's INL at 64 levels, wide range, best-fit line | 1.007 | model_inl, at most 1.5 |
-| narrow_inl_pct | the same on the narrow range | 0.987 | |
-| error_pct | worst \|out_share − node ratio\| at the 64 levels of both ranges, the node ratio from the model's own nodes at A, B and C | 2.02 | model_function, at most 5 |
-| offset_pct | offset of the narrow range's best-fit line | −0.463 | |
+| max_error_pct | worst \|model − transistors\| at the 16 levels | 0.122 | model_agreement, at most 0.5 |
+| narrow_error_pct, wide_error_pct | the same per range | 0.122, 0.088 | |
+| inl_pct | the model's INL at 64 levels, wide range, best-fit line | 0.986 | model_inl, at most 1.5 |
+| narrow_inl_pct | the same on the narrow range | 0.966 | |
+| error_pct | worst \|out_share − node ratio\| at the 64 levels of both ranges, the node ratio from the model's own nodes at A, B and C | 2.89 | model_function, at most 5 |
+| offset_pct | offset of the narrow range's best-fit line | +1.13 | |
 
-These figures are from the model bench of the `.ci/run` of commit 11239cf. There the whole-channel deck took 210 s and the block runs 131 s (model_report.txt). An earlier run of both of the bench's points (`signoff sim signoff/karis.toml model --corner tt --samples 0 -j 1 --out build/model/sim_tt`, before the memories' lower drain) took 7 min 55 s of CPU.
+These figures are from the model bench of the `.ci/run` of commit 6b2733b. There the whole-channel deck took 408 s and the block runs 335 s (model_report.txt), with more runs than cores beside them. An earlier run of both of the bench's points (`signoff sim signoff/karis.toml model --corner tt --samples 0 -j 1 --out build/model/sim_tt`, before the memories' lower drain) took 7 min 55 s of CPU.
 
-In that run the model reads above the transistors by up to 0.17% between 18% and 31% and below them by 0.06% at 95%. At the 8 wide levels the transistors' own INL is 0.81% and the model's 0.85%; the offsets of those 8-level lines are −0.67% and −0.51% (best-fit lines through the levels of model_report.txt).
+In that run the model reads above the transistors by up to 0.12% between 18% and 31% and below them by 0.05% at 95%. At the 8 wide levels the transistors' own INL is 0.79% and the model's 0.84%, and the offsets of those 8-level lines are +1.04% and +1.13% (best-fit lines through the levels of model_report.txt).
 
-The planted fault divider_output_mirror_length (tests/faults/divider_output_mirror_length.patch) draws the divider's output mirror device MPO1 at L = 3 um against its diode's 4 um. On a patched copy before the memories' lower drain (build/model/faultcopy, `make netlist layout pex` then the bench at `transistors = 0`) the divider's fitted gain went from 1.012 to 1.376, and model_function read 34.8% against its 5% limit, while model_inl stayed at 1.03%. The sign-off's fault run in the `.ci/run` of commit 11239cf read model_function 34.8% again.
+The planted fault divider_output_mirror_length (tests/faults/divider_output_mirror_length.patch) draws the divider's output mirror device MPO1 at L = 3 um against its diode's 4 um. On a patched copy before the memories' lower drain (build/model/faultcopy, `make netlist layout pex` then the bench at `transistors = 0`) the divider's fitted gain went from 1.012 to 1.376, and model_function read 34.8% against its 5% limit, while model_inl stayed at 1.03%. The sign-off's fault run in the `.ci/run` of commit 6b2733b read model_function 35.7%.
 
 ## Limits of the model
 
-- Near zero input the memories' read-back leaves the quadratic that the model fits: a plateau at no difference reads back +10 nA, where the fit gives −0.3 uA. The model's output is therefore zero below about 1% of full scale at tt, and its zero-input output is not a figure to hold it to.
-- In the records after the memories' lower drain (make model-linearity on commit 2918e88's design), the model's best-fit offset at ff_hot is −2.1% of full scale on both ranges, against −0.7% before, and its model_function figure there is 2.74%. B's fitted offset at ff_hot went to −0.51 uA. The model is held to the transistors at tt only, and this ff_hot offset was not compared with a whole-channel run; the transistors' own frame at ff_hot reads 0.27% at zero input and 1.68% worst (the `.ci/run` of commit 11239cf).
+- Near zero input the memories' read-back leaves the quadratic that the model fits, and B's compliance at a low NUM is not in the model, so its output below about 2% of full scale is not a figure to hold it to.
+- In the records with A's J held off (make model-linearity on commit 6b2733b's design), the model's best-fit offset over 5 to 95% is +1.13 to +1.18% at tt, +0.72 to +0.74% at ss_cold and +1.08 to +1.17% at ff_hot. The model is held to the transistors at tt only. At ff_hot the transistors' linearity bench gives +0.57% over 0 to 100% on the wide range (the `.ci/run` of commit 6b2733b), a different set of levels, and the two were not compared level by level.
 - C's read-back is fitted over ±3% around the channel's DEN, so a corner or a sample whose DEN moves further is extrapolated.
 - The reference switch's own release step is not in the model. C opens one cycle before that switch does, so it does not reach C.
 - Each lane's readout and its node come from different instances in their decks. Under mismatch each term takes its own draw, which has the right spread but not the correlations of one drawn lane.
