@@ -170,27 +170,27 @@ docs:
 	tclsh tcl/doc_tables.tcl splice README.md results build/doc/results.md
 	tclsh tcl/doc_tables.tcl splice README.md areas build/doc/areas.md
 
-# LINEARITY AT THE CROSSINGS
-# The linearity bench, 0 to 100% of full scale, at the twelve crossings of 1.62 and 1.98 V
-# with -20 and 105 C on each process, passives following the process. Too long for CI; its
-# table is in doc/crossings.md.
-.PHONY: linearity-crossings
-linearity-crossings: all
-	@mkdir -p build/crossings
-	signoff sim signoff/karis.toml linearity --corner tt,ss_cold,ff_hot --at vdd=1.62,1.98 --at temp=-20,105 \
-	  --samples 0 -j 8 --out build/crossings/linearity > build/crossings/linearity.log 2>&1 || true
-	@grep '^linearity .*inl_pct=' build/crossings/linearity.log
-	@test $$(grep -c '^linearity .*inl_pct=' build/crossings/linearity.log) -eq 12 || { echo "linearity-crossings: not every crossing gave inl_pct"; exit 1; }
+# BENCHES AT THE CROSSINGS
+# A bench at the twelve crossings of 1.62 and 1.98 V with -20 and 105 C on each process,
+# passives following the process. Too long for CI; the tables are in doc/crossings.md.
+# linearity-crossings runs the linearity bench (0 to 100% of full scale), extremes-crossings
+# the extremes frame (lanes at 0, 115, 50 and 100% of narrow full scale).
+CROSSINGS := --corner tt,ss_cold,ff_hot --at vdd=1.62,1.98 --at temp=-20,105 --samples 0 -j 8
 
-# The extremes frame (lanes at 0, 115, 50 and 100% of narrow full scale) at the same twelve
-# crossings, for the input range at both ends.
-.PHONY: extremes-crossings
-extremes-crossings: all
+# $(1) bench, $(2) output name, $(3) figure every crossing must print, $(4) more options
+define crossings_run
 	@mkdir -p build/crossings
-	signoff sim signoff/karis.toml frame --corner tt,ss_cold,ff_hot --at vdd=1.62,1.98 --at temp=-20,105 --at extremes=1 \
-	  --samples 0 -j 8 --out build/crossings/extremes > build/crossings/extremes.log 2>&1 || true
-	@grep '^frame .*zero_out_pct=' build/crossings/extremes.log
-	@test $$(grep -c '^frame .*zero_out_pct=' build/crossings/extremes.log) -eq 12 || { echo "extremes-crossings: not every crossing gave zero_out_pct"; exit 1; }
+	signoff sim signoff/karis.toml $(1) $(CROSSINGS) $(4) --out build/crossings/$(2) > build/crossings/$(2).log 2>&1 || true
+	@grep '^$(1) .*$(3)=' build/crossings/$(2).log
+	@test $$(grep -c '^$(1) .*$(3)=' build/crossings/$(2).log) -eq 12 || { echo "$(2)-crossings: not every crossing gave $(3)"; exit 1; }
+endef
+
+.PHONY: linearity-crossings extremes-crossings
+linearity-crossings: all
+	$(call crossings_run,linearity,linearity,inl_pct,)
+
+extremes-crossings: all
+	$(call crossings_run,frame,extremes,zero_out_pct,--at extremes=1)
 
 # RELTOL CONVERGENCE
 # The chain benches at tt with reltol 1e-4 beside the default 1e-3 (spread on its first two
