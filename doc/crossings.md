@@ -30,7 +30,7 @@ All figures are from the drawn blocks' extractions (fingers joined) except where
 | divider, divider_settling, current_settle_ns | at most 300 | 234 | 275 | 181 | 189 |
 | memories, memory_pattern, pattern_error_pct (printed) | | 1.09 | 1.11 | 0.54 | 1.08 |
 
-Runs: range and readout_sweep in build/crossings/range_final and build/integ/rs; conveyor_block, bias_block and divider_settling in build/crossings/<bench>; memory_pattern in build/crossings/mp; conveyor_loop and conveyor_headroom from the conveyor's redesign runs (build/vy/final_*), before the select switch was widened.
+Runs: range and readout_sweep in build/crossings/range_final; conveyor_block, bias_block and divider_settling in build/crossings/<bench>; memory_pattern in build/crossings/mp; conveyor_loop and conveyor_headroom from the conveyor's redesign runs, before the select switch was widened.
 
 ## Cases kept or written down
 

@@ -20,7 +20,7 @@ The lane's readout, which the replica follows, is a single finger, so the extrac
 
 ## Effect on the line
 
-readout_sweep with the bias taken from its extraction (a scratch configuration that includes signoff/karis.toml and gives karis_bias its layout, runs build/bias_layout/sweep_biasext_CORNER, against build/bias_layout/sweep_biassch_CORNER):
+readout_sweep with the bias taken from its extraction (a scratch configuration that includes signoff/karis.toml and gives karis_bias its layout, against the same sweep with the bias from its schematic):
 
 | Run | select_drop_mv, bias schematic | select_drop_mv, bias extracted | knee_margin_mv, bias schematic | knee_margin_mv, bias extracted |
 |---|---|---|---|---|
@@ -33,7 +33,7 @@ The rows select_drop and readout_knee still hold at the three corners, but at th
 
 ## Fix
 
-The schematic now gives M7 as two repeated W = 0.42 um instances, so it simulates what is drawn, and M8 is kept: the replica then follows the single-finger readout. The select switch of the lane was widened from 5 um to 6.25 um (five drawn parts), which takes the drop at the crossing back under the limit with margin. readout_sweep on the extracted lane and bias (`signoff sim` of signoff/karis.toml with two extra corners for the passives crossings, runs build/integ/rs):
+The schematic now gives M7 as two repeated W = 0.42 um instances, so it simulates what is drawn, and M8 is kept: the replica then follows the single-finger readout. The select switch of the lane was widened from 5 um to 6.25 um (five drawn parts), which takes the drop at the crossing back under the limit with margin. readout_sweep on the extracted lane and bias (`signoff sim` of signoff/karis.toml with two extra corners for the passives crossings):
 
 | Corner | vy_v | select_drop_mv | knee_margin_mv |
 |---|---|---|---|

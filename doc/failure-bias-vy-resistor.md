@@ -36,6 +36,6 @@ readout_sweep now holds the line with the real conveyor at the replica's VY and 
 
 The extracted readout carries about 5% more current than the schematic one, and its best line voltage for INL is about 50 mV lower (0.40 V or less at ss_cold, 0.45 V at tt). VY cannot follow it down at ss_cold, because the knee margin at ss, 105 C is the tightest figure. With the old fixed line (0.58 V at ss_cold) the extracted readout gives 1.28% there.
 
-The whole channel gains more than the readout alone. Linearity at ss_cold on the schematic went from 0.89% to 0.52% (build/vy/before_linearity_ss_cold against build/vy/linearity_ss_cold_sch).
+The whole channel gains more than the readout alone. Linearity at ss_cold on the schematic went from 0.89% to 0.52% (`signoff sim signoff/karis.toml linearity --corner ss_cold --schematic`, before and after the change).
 
 The conveyor's input stage had to change with it (failure-conveyor-pmos-input.md).

@@ -12,4 +12,4 @@ Every res_high_po instance carries the resistance of its two contact heads, so f
 
 RB and RR are drawn as single straight bars under the loop row, each one kit device as in the schematic. RB now runs along the whole row (84 um with its heads).
 
-With the straight bars, divider_transfer on the extraction gives headroom_mv = 125.6 at tt and 74.9 at ss_cold, the schematic's figures within 0.3 mV (runs build/divider/dt3_ext_tt and dt3_ext_ss_cold, with the divider extracted and karis_bias from its schematic).
+With the straight bars, divider_transfer on the extraction gives headroom_mv = 125.6 at tt and 74.9 at ss_cold, the schematic's figures within 0.3 mV (with the divider extracted and karis_bias from its schematic).

@@ -14,4 +14,4 @@ The n half of the sampling switch carries more channel charge as the gate falls,
 - The n dummy stays half size, and the p dummy is 0.4 of its switch, which matches the measured split.
 - The drivers that open and close the switches are three times minimum, so the split stays close to its fast-edge value.
 
-memory_track then gives a settled read-back error that moves by 0.18% of full scale at tt, 0.06% at ss_cold and 0.30% at ff_hot over the stored range (static_span_pct), against 0.21%, 0.19% and 0.56% for the first cut. memory_pattern reads back within 0.31% at tt, 0.18% at ss_cold and 0.53% at ff_hot, against 0.76%, 1.24% and 0.95% for the first cut with the same bench (`signoff sim signoff/karis.toml memory_pattern --corner CORNER --schematic`, runs in build/memories/final4, first cut in pattern_old_CORNER).
+memory_track then gives a settled read-back error that moves by 0.18% of full scale at tt, 0.06% at ss_cold and 0.30% at ff_hot over the stored range (static_span_pct), against 0.21%, 0.19% and 0.56% for the first cut. memory_pattern reads back within 0.31% at tt, 0.18% at ss_cold and 0.53% at ff_hot, against 0.76%, 1.24% and 0.95% for the first cut with the same bench (`signoff sim signoff/karis.toml memory_pattern --corner CORNER --schematic`, the first cut with its own netlist).

@@ -14,4 +14,4 @@ The input switch now follows the delayed select signal on both edges, so it clos
 
 ## Later change
 
-Since B opens late (failure-memories-tracking-lag.md), the input switch of B and C now closes with the sampling switch and opens about 2 ns after it, and A and C close only once B is open, so IN floats for a gate delay at each hand-over. memory_pattern gives in_excursion_mv = 346 at ss_cold (build/memories/final4), larger than before because the lvt memory's gate moves over a wider range.
+Since B opens late (failure-memories-tracking-lag.md), the input switch of B and C now closes with the sampling switch and opens about 2 ns after it, and A and C close only once B is open, so IN floats for a gate delay at each hand-over. memory_pattern gives in_excursion_mv = 346 at ss_cold, larger than before because the lvt memory's gate moves over a wider range.

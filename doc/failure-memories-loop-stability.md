@@ -18,4 +18,4 @@ The lvt pfet is safe here only because the terminal is parked (see failure-memor
 
 ## Later change
 
-With the 0.81 pF hold capacitor and the lvt memory of failure-memories-dynamic-range.md, the sampling loop crosses lower, and the switch pair went back to W 2 with half the charge. memory_loop gives 81.6 degrees at tt, 71.3 at ss_cold and 80.8 at ff_hot (`signoff sim signoff/karis.toml memory_loop --corner CORNER --schematic`, runs in build/memories/final4).
+With the 0.81 pF hold capacitor and the lvt memory of failure-memories-dynamic-range.md, the sampling loop crosses lower, and the switch pair went back to W 2 with half the charge. memory_loop gives 81.6 degrees at tt, 71.3 at ss_cold and 80.8 at ff_hot (`signoff sim signoff/karis.toml memory_loop --corner CORNER --schematic`).

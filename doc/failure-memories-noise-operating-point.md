@@ -2,7 +2,7 @@
 
 ## What failed
 
-At ff, 1.98 V, -20 C with resistors and capacitors high, the noise bench's output operating point came out of gmin stepping with the divider nearly off: 0.4 nA of output current against 10 uA of full scale, in an operating point of the bench's deck at that corner (build/memories/dbg/ffcold_op.sp). The dynamic range printed from it meant nothing.
+At ff, 1.98 V, -20 C with resistors and capacitors high, the noise bench's output operating point came out of gmin stepping with the divider nearly off: 0.4 nA of output current against 10 uA of full scale, in an operating point of the bench's deck at that corner. The dynamic range printed from it meant nothing.
 
 ## Cause
 
@@ -14,4 +14,4 @@ The output configuration tracked with B and C while they drove NUM and DEN, and 
 - The bench starts from nodesets of the working point at tt.
 - Every operating point is checked before any figure is printed: the full-scale current within 10% of 10 uA, A's gate within 10 mV of IN, Z at the reset level between 5 and 45 uA, the full-scale difference between 8 and 25 uA, and the output within 10% of full scale in the output configuration. If a check fails, the bench prints the count and the last failed check, and no dr_db.
 
-The same crossing then gives dr_db = 51.27 on the working point (`signoff sim build/memories/cross.toml noise --corner ff_cold --schematic`, a scratch configuration that adds that corner to signoff/karis.toml; run build/memories/final4/noise_ff_cold). A copy of the bench with the output check made impossible printed no dr_db, as it should. memory_pattern, memory_loop and memory_track check their own operating points the same way.
+The same crossing then gives dr_db = 51.27 on the working point (`signoff sim` of a scratch configuration that adds the corner ff_cold to signoff/karis.toml, `noise --corner ff_cold --schematic`). A copy of the bench with the output check made impossible printed no dr_db, as it should. memory_pattern, memory_loop and memory_track check their own operating points the same way.

@@ -16,4 +16,4 @@ Two events moved the J bias while the cells sampled:
 - The park switches and diodes of B and C are gone. A holding cell drives NUM or DEN (failure-memories-output-phase.md), so every terminal stays between 0.44 and 1.1 V.
 - The park sources run from their own diode (MBP1, VBK), so nothing that switches shares a gate line with J.
 
-memory_track then reads back the early-ramp levels within 75 nA at every corner (runs in build/memories/final4).
+memory_track then reads back the early-ramp levels within 75 nA at every corner.

@@ -17,7 +17,7 @@ B tracks the integration ramp through its own loop, with a lag of C/gm, and its 
 
 A first version of memory_track held the ramp flat after SB fell, which hid a delay that was 15 ns too long. The ramps of memory_track and memory_pattern now go on past SB.
 
-memory_track (`signoff sim signoff/karis.toml memory_track --corner CORNER --schematic`, runs in build/memories/final4, first cut in build/memories/final4/track_old_CORNER) gives:
+memory_track (`signoff sim signoff/karis.toml memory_track --corner CORNER --schematic`, the first cut with its own netlist) gives:
 
 | Figure | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- |

@@ -83,7 +83,7 @@ RST_N is then asserted in lane 1's integration (frame 8, cycle 30) for about thr
 
 Every check was shown to fail on a changed copy of the RTL, run with the model and verif/ideal.params (build/seq/mut, run while C still opened at the end of cycle 57 and the release of the reference switch was not yet a counted edge): B opening one cycle late, A opening one cycle late, the release one cycle late, SEL made before break, STROBE in the first frame, STROBE enabled after the first slot instead of the first frame, STROBE one cycle early, OUT_EN one cycle late, MODE taken at once instead of once per slot, the reference switch held into cycle 58 or 59, C opening one cycle early, LANE one cycle late, and a synchronous reset. With the ideal terms the largest difference was 1.2e-14 of full scale. A lane 1 narrow capacitance 1% high failed the model check 5 times (0.79% at the largest light), and a lane 2 wide capacitance twice too large failed it at both of that lane's wide strobes (build/seq/model_sens).
 
-The planted fault sequencer_b_opens_late (tests/faults/sequencer_b_opens_late.patch) sets B's last cycle to 42. On a patched copy the bench printed `failures = 442` (build/zi/seqfault, with C opening at the end of cycle 56), against 0 on the clean copy.
+The planted fault sequencer_b_opens_late (tests/faults/sequencer_b_opens_late.patch) sets B's last cycle to 42. On a patched copy the bench printed `failures = 442` (a patched copy run with `make sequencer-bench`, with C opening at the end of cycle 56), against 0 on the clean copy.
 
 ## Reset test
 
