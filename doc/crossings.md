@@ -72,7 +72,7 @@ With A's J held off (doc/failure-memories-low-end-hot.md), the linearity bench r
 | ff | 105 C | 1.62 V | 0.59 | 0.33 | 0.73 | 1.76 | 0.00 |
 | ff | 105 C | 1.98 V | 0.85 | 0.42 | 1.19 | 2.35 | +0.57 |
 
-INL holds 1.5% everywhere, with 1.05% the worst (ss, -20 C, 1.98 V). The numerator's offset at zero input falls by about 0.5% of full scale from 1.98 to 1.62 V on every process, and ff is the lowest process. At ff with 1.62 V it reaches zero: the step from 0 to 1% reads 0.37 and 0.40% there against 1.0 to 1.1% from 1 to 2%, so the first 1% of the range is compressed. That case is open (signoff/pending).
+INL holds 1.5% everywhere, with 1.05% the worst (ss, -20 C, 1.98 V). The bottom of the range is not linear everywhere. Where the offset extrapolated from the 1 and 2% levels (twice the 1% reading less the 2% reading) is at or below about +0.25%, the step from 0 to 1% is short of the step from 1 to 2%: 0.37 against 1.14% (ff, -20 C, 1.62 V; offset -0.60%), 0.40 against 1.03% (ff, 105 C, 1.62 V; -0.30%), 0.62 against 1.02% (tt, -20 C, 1.62 V; -0.22%), 0.72 against 0.99% (tt, 105 C, 1.62 V; +0.25%) and 0.77 against 1.16% (ff, 105 C, 1.98 V, the ff_hot corner; +0.03%). At those five the reading at 0% lies above the line through the 1 and 2% levels: it is a floor where the numerator is clipped, not the offset. The three lanes read within 0.005% of each other with all three at 0% (ff_hot, channel extraction, a scratch probe that was not kept), so the shortfall is not a lane offset. That case is open (signoff/pending).
 
 The extremes frame (lanes at 0, 115, 50 and 100% of narrow full scale) ran at the same twelve crossings (`make extremes-crossings`, same design). The lane at 115% keeps within 1.92% of its node ratio everywhere, so the top of the range does not clip.
 

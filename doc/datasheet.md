@@ -70,10 +70,10 @@ WIDE is a static pin. Every run here holds it through the whole run; a change in
 | IREF | | 10 | | uA |
 | Photodiode capacitance | | 0.2 | | pF |
 | Full-scale photocurrent over 1.5 us, narrow / wide | | 0.30 / 1.21 | | uA |
-| Input without clipping | 0 (see below) | | 115 | % of full scale |
+| Input without clipping | 1 (see below) | | 115 | % of full scale |
 | CLK | | 20 | | MHz |
 
-The input range holds from 0 to 115% of full scale at tt, ss_cold and ff_hot (rows function_extremes and zero_input, and the linearity bench's levels at 0, 1 and 2%). At the twelve crossings of 1.62 and 1.98 V with -20 and 105 C it holds too, except at ff with 1.62 V: there the numerator's offset at zero input is -0.10% (-20 C) and 0.00% (105 C) of full scale, and the first 1% of the range is compressed, with 0 to 1% reading 0.37 to 0.40% (`make linearity-crossings`, doc/crossings.md). That case is open.
+The output does not clip at the top: the lane at 115% of full scale reads within 1.92% of its node ratio at tt, ss_cold, ff_hot and the twelve crossings of 1.62 and 1.98 V with -20 and 105 C (rows function_extremes, `make extremes-crossings`). The bottom of the range is clipped at five of those crossings, ff_hot among them: there the numerator's offset at zero input is at or below zero, the lane at 0% reads a floor of 0.17 to 0.52%, and the step from 0 to 1% reads 0.37 to 0.77% against 0.99 to 1.16% from 1 to 2% (`make linearity-crossings`, doc/crossings.md). At tt a probe on the channel extraction (wide lanes at 0, 1 and 2%, a scratch run that was not kept) read 0.82% from 0 to 1% against 1.06% from 1 to 2%, so tt is near the same edge. INL over 0 to 100% still holds 1.5% there. That case is open (signoff/pending).
 
 ## Performance
 
@@ -131,7 +131,7 @@ ext*: the whole channel from its extraction, the sequencer's kit buffers (sky130
 logic: a bench with no corners (the sequencer's RTL, model or routed flow), the same in every run and shown once.
 <!-- END results -->
 
-Rows that are not met stay in signoff/pending with their best figure and the attempts made on them. The one open row is the memories' own memory_readback_inl: 0.119, 0.126 and 0.107% of full scale at tt, ss_cold and ff_hot against 0.1% (drawn memories, the `.ci/run` of commit 6b2733b); see doc/failure-memories-zero-offset-hot.md. The compressed first 1% at ff with 1.62 V, under Operating conditions, is open too.
+Rows that are not met stay in signoff/pending with their best figure and the attempts made on them. The one open row is the memories' own memory_readback_inl: 0.119, 0.126 and 0.107% of full scale at tt, ss_cold and ff_hot against 0.1% (drawn memories, the `.ci/run` of commit 6b2733b); see doc/failure-memories-zero-offset-hot.md. The clipped bottom of the range at five of the twelve crossings, ff_hot among them, under Operating conditions, is open too.
 
 ## Area
 

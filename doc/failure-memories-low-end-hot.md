@@ -46,4 +46,14 @@ The extraction with n dummy 1.2 read 0.35, 0.43 and 0.46%, closer to the limit t
 - INL over 0 to 100% is the readout's and divider's bow, 0.8% high at mid scale and 0.8 to 1.0% low at 100%. At tt it is 1.02%, about as before.
 - The function row rose by about 0.8 points (2.8% at tt against 2.0%), since the Z error no longer offsets part of the chain's gain error.
 - The low end still bends by 0.1 to 0.3% below 2% input: B leaves its compliance as NUM falls toward 0.33 V at ff_hot.
-- At ff with 1.62 V the numerator's offset at zero input is -0.10% (-20 C) and 0.00% (105 C), so the first 1% of the range is compressed there (doc/crossings.md, `make linearity-crossings`). The offset falls by about 0.5% of full scale from 1.98 to 1.62 V on every process. On the extraction A's gate steps by 0.65 mV at its opening at ff_hot and by 0.18 mV at ff, 105 C, 1.62 V, while B's steps by 1.1 and 1.3 mV, so A's injection carries the supply dependence. A's p dummy is the lever at hand, but it was not varied at 1.62 V, and a smaller one lifts zero_input at ff_hot, the other end of the window, toward its limit. This case is open in signoff/pending.
+- The numerator is still clipped at zero input at five of the twelve crossings, ff_hot among them (doc/crossings.md, `make linearity-crossings`). The case is open in signoff/pending.
+
+## Probes after the fix
+
+Scratch runs on the design of commit 1bc9de1, none kept. "Offset" is the one extrapolated from the 1 and 2% levels (twice the 1% reading less the 2% reading), in % of full scale.
+
+- **Floor, not offset.** Channel extraction, wide lanes at 0, 1, 2 and 100%, ff with 1.98 V and 105 C: the lanes read 0.41, 1.14 and 2.30%. The offset is -0.01%. With all three lanes at 0% they read 0.409, 0.411 and 0.414%, so the short first step is not a lane offset. At ff with 1.62 V the offset is -0.30% (105 C) and -0.61% (-20 C), against readings at 0% of 0.33 and 0.17%. The zero_input row at ff_hot (0.40%) reads this floor.
+- **Where the floor comes from.** Schematic channel, same frame, at the output strobe of the dark lane with ff and 1.62 V: B's cascode M2 keeps 0.015 V (105 C) and 0.003 V (-20 C) of V_DS, against a V_DSAT of 0.21 and 0.26 V. NUM's diode carries 31 and 0.3 nA. B's current gives way until NUM carries that floor.
+- **A's n dummy.** A's gate steps by +0.65 mV at its opening at ff_hot and by +0.19 mV at 1.62 V, 105 C; B's steps by 1.04 and 1.20 mV. The half-size n dummy takes back more charge than A's switch leaves on the gate, so A's step follows the supply. With the n dummy at the minimum width, 0.42 um, on a copy of the extraction, A's step is -0.34 and -0.50 mV. The offset no longer falls with the supply at 105 C (-0.35 and -0.36%), but it is 0.35% lower at ff_hot, and -0.71% at -20 C.
+- **Z's conductance.** The conveyor's Z output loses 1.3 to 1.9 uA per volt on IN (conveyor_block's surroundings, operating points at 200 to 300 uA on the line). Most of it is the pfet M25 (0.8 to 1.6 uS); the sink M5 adds 0.4 to 0.5 uS. On the schematic, a pfet cascode on M25 (gate held 0.95 V below VDD by an ideal source) and M5 at L 2 moved the offset at ff from -0.23, -0.35 and -0.79% to +0.11, +0.05 and -0.32% (1.98 V 105 C, 1.62 V 105 C, 1.62 V -20 C). The -20 C case stays below zero, so Z is not its main cause.
+- **What would mend it.** The floor goes only if B keeps its current with NUM near 0.3 V, or if NUM does not fall there. The architecture's memory-headroom item plans this: B and C drive the divider through a stage that holds their terminals at a fixed potential, with a small standing current removed before the divider. With the floor gone, A's n dummy and a cascoded Z are the two levers found on the offset's spread over the crossings; whether that spread then fits above zero with zero_input under 0.5% was not run. That stage is not built.
