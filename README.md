@@ -105,7 +105,7 @@ ext*: the whole channel from its extraction, the sequencer's kit buffers (sky130
 logic: a bench with no corners (the sequencer's RTL, model or routed flow), the same in every run and shown once.
 <!-- END results -->
 
-A row whose status is "fail" is on signoff/pending with its reason and the attempts made on it. The one row not met is the memories' own row memory_readback_inl (signoff/karis_memories.toml): 0.119, 0.126 and 0.107% of full scale at tt, ss_cold and ff_hot against 0.1%, on the drawn memories in the same `.ci/run` of commit 6b2733b. signoff/pending also holds one case of our own: at five of the twelve crossings of supply and temperature, ff_hot among them, the numerator's offset at zero input is at or below zero, so the numerator is clipped at zero input and the first 1% of the range is compressed there (doc/crossings.md).
+A row whose status is "fail" is on signoff/pending with its reason and the attempts made on it. The one row not met is the memories' own row memory_readback_inl (signoff/karis_memories.toml): 0.119, 0.126 and 0.107% of full scale at tt, ss_cold and ff_hot against 0.1%, on the drawn memories in the same `.ci/run` of commit 6b2733b. signoff/pending also holds one case of our own: at five of the twelve crossings of supply and temperature, ff_hot among them, the numerator's offset extrapolated from the 1 and 2% levels is +0.25% of full scale or less, the numerator is clipped at zero input and the first 1% of the range is compressed there (doc/crossings.md).
 
 ![One frame at tt](doc/plots/frame_tt.png)
 

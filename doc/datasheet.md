@@ -73,7 +73,7 @@ WIDE is a static pin. Every run here holds it through the whole run; a change in
 | Input without clipping | 1 (see below) | | 115 | % of full scale |
 | CLK | | 20 | | MHz |
 
-The output does not clip at the top: the lane at 115% of full scale reads within 1.92% of its node ratio at tt, ss_cold, ff_hot and the twelve crossings of 1.62 and 1.98 V with -20 and 105 C (rows function_extremes, `make extremes-crossings`). The bottom of the range is clipped at five of those crossings, ff_hot among them: there the numerator's offset at zero input is at or below zero, the lane at 0% reads a floor of 0.17 to 0.52%, and the step from 0 to 1% reads 0.37 to 0.77% against 0.99 to 1.16% from 1 to 2% (`make linearity-crossings`, doc/crossings.md). At tt a probe on the channel extraction (wide lanes at 0, 1 and 2%, a scratch run that was not kept) read 0.82% from 0 to 1% against 1.06% from 1 to 2%, so tt is near the same edge. INL over 0 to 100% still holds 1.5% there. That case is open (signoff/pending).
+The output does not clip at the top: the lane at 115% of full scale reads within 1.92% of its node ratio at tt, ss_cold, ff_hot and the twelve crossings of 1.62 and 1.98 V with -20 and 105 C (rows function_extremes, `make extremes-crossings`). The bottom of the range is clipped at five of those crossings, ff_hot among them: there the numerator's offset extrapolated from the 1 and 2% levels is +0.25% or less (below zero at three of them), the lane at 0% reads a floor of 0.17 to 0.52%, and the step from 0 to 1% reads 0.37 to 0.77% against 0.99 to 1.16% from 1 to 2% (`make linearity-crossings`, doc/crossings.md). At tt a probe on the channel extraction (wide lanes at 0, 1 and 2%, a scratch run that was not kept) read 0.82% from 0 to 1% against 1.06% from 1 to 2%, so tt is near the same edge. INL over 0 to 100% still holds 1.5% there. That case is open (signoff/pending).
 
 ## Performance
 
